@@ -40,7 +40,7 @@ worst over the five corners unless a corner is named.
    * - R6. An inductor break hides the tap pole.
      - moderate
      - double injection between fb and fbi
-     - loop_break at tt: 77.6 deg by double injection, 78.9 deg by inductor,
+     - loop_break at tt: 77.3 deg by double injection, 78.6 deg by inductor,
        1.3 deg apart at today's 1.1 MHz crossing
    * - R7. Dropout is worst at ss_cold and a short pass device leaks.
      - moderate
