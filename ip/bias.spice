@@ -7,7 +7,7 @@ xcore_pdiode pcore pcore vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16
 xcore_pmirror ncore pcore vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xcore_ndiode ncore ncore vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * four units, about 53 mV across the resistor at tt
-xcore_nratio pcore ncore degen vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=4
+xcore_nratio pcore ncore degen vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=4 mult=4
 * two 109 kOhm units, 0.24 uA in each branch
 xcore_r1 degen core_r1 vss sky130_fd_pr__res_high_po w=1 l=335
 xcore_r2 core_r1 vss vss sky130_fd_pr__res_high_po w=1 l=335
@@ -17,14 +17,14 @@ xcore_r2 core_r1 vss vss sky130_fd_pr__res_high_po w=1 l=335
 * the ss corner with a Pclm error. It draws 0.1 uA at tt once the core runs.
 xstart_pullup startup ncore vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=16 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * two core copies, over twice the pull-up current at every corner
-xstart_pulldown startup ncore vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2
+xstart_pulldown startup ncore vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2 mult=2
 * pulls pcore down with tens of uA while the core is off
 xstart_kick pcore startup vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * NB LEG
 * one core copy always, seven more in fast mode
 xnb_copy nb pcore vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xnb_copyfast nb_fast pcore vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=7
+xnb_copyfast nb_fast pcore vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=7 mult=7
 
 * The nfet half of each transmission gate loses its drive when nb or nc sits
 * high at ss_cold, and the pfet half takes over there. Every mode switch is
@@ -38,7 +38,7 @@ xnb_sink nb_tail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4
 
 * PB LEG
 xpb_copy pb ncore vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xpb_copyfast pb_fast ncore vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=7
+xpb_copyfast pb_fast ncore vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=7 mult=7
 * pb sits low, so an nfet alone switches well
 xpb_switch pb_fast ffon pb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
@@ -52,8 +52,8 @@ xpb_source pb_tail pb vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps
 * copies through one replica and one resistor unit, low-power mode two copies
 * through two replicas and four units, so the drop and the replica's current
 * density stay those of the stages in both modes.
-xnc_copy nc pcore vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2
-xnc_copyfast nc_fast pcore vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=6
+xnc_copy nc pcore vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2 mult=2
+xnc_copyfast nc_fast pcore vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=6 mult=6
 xnc_switchn nc_fast ffon nc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xnc_switchp nc_fast lowpower nc vin sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
@@ -71,8 +71,8 @@ xnc_r4 nc_r3 vss vss sky130_fd_pr__res_high_po w=1 l=405
 xnc_bypass nc_r1 ffon vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * PC LEG
-xpc_copy pc ncore vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2
-xpc_copyfast pc_fast ncore vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=6
+xpc_copy pc ncore vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2 mult=2
+xpc_copyfast pc_fast ncore vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=6 mult=6
 * pc falls to 0.18 V at ss_cold, so only an nfet switches there
 xpc_switch pc_fast ffon pc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 

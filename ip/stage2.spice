@@ -12,8 +12,8 @@ xmpo pg d1 vin vin sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=1
 
 * GMFF1
 * current reuse: copies the stage-1 mirror branch, 4 uA at rest
-xmff1 pgd nm vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmff1c pg nc pgd vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmff1 pgd nm vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmff1c pg nc pgd vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PG BOOSTER
 * replica bias, 0.5 uA
@@ -29,7 +29,7 @@ xcb gb vout sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xmpb db gb vin vin sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.58 ps=15.58
 xmnd db db vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 8x copy onto pg, 3 uA idle, off the Cm2 branch
-xmboost pg db vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmboost pg db vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRE LOADS
 cw_d1 d1 vss 10f
