@@ -1,4 +1,4 @@
-ZINLO loop gain in fast mode, broken between fb and fbi by double injection
+ZINLO loop gain in fast mode, broken by double injection at the divider tap and at the output
 .include $ROOT/ip/core.spice
 
 * SUPPLY AND REFERENCE
@@ -12,30 +12,42 @@ vmode mode 0 0
 rmode mode lpm 1k
 
 * REGULATOR BY BLOCK
+* The pass block drives vout and the core senses it as vsense.
 xbias vin 0 lpm nb nc pb pc ffon zinlo_bias
-xcore vin 0 vref fb fbi vout n1 pg ffon nb nc pb pc zinlo_core
+xcore vin 0 vref fb fbi vsense n1 pg ffon nb nc pb pc zinlo_core
 xpass vin 0 pg n1 vout ffon zinlo_pass
 
-* LOOP BREAK
-* Both injections are zero at DC, which keeps the loop closed for the operating point.
+* LOOP BREAKS
+* Every injection is zero at DC, which keeps the loop closed for the operating point.
 * The stage-1 gate stays on the divider tap, where an inductor break would hide its pole.
-vinject fbi fb dc 0 ac 0
-iinject 0 fbi dc 0 ac 0
+vinject_fb fbi fb dc 0 ac 0
+iinject_fb 0 fbi dc 0 ac 0
+* The output break cuts every loop that returns to the core through vout, by Cm1a, Cm1b,
+* the booster's coupling capacitor or the divider. Cmp and M21 sit inside the pass block,
+* so the loop that Cmp closes around the pass device stays closed.
+vinject_out vsense vout dc 0 ac 0
+iinject_out 0 vsense dc 0 ac 0
 
 * LOAD
 iload vout 0 dc 0
 cload vout 0 0
+
+.save v(vout) v(pg) v(fb) v(fbi) v(vsense) i(vinject_fb) i(vinject_out)
 
 .control
 set loads = ( 0 100u 1m 20m )
 set loadnames = ( i0 i100u i1m i20m )
 set caps = ( 0 10p 100p )
 set capnames = ( c0p c10p c100p )
+set forwardnodes = ( fbi vsense )
+set returnnodes = ( fb vout )
 let worst = 1e9
 let reportugf = 0
 let broken = 0
-
 let il = 1
+let ic = 1
+let ib = 1
+
 repeat 4
   let ic = 1
   repeat 3
@@ -50,75 +62,89 @@ repeat 4
     echo "vout_{$point}_v = $&outputlevel"
     echo "pg_{$point}_v = $&gatelevel"
 
-    * voltage injection
-    alter @vinject[acmag] = 1
-    alter @iinject[acmag] = 0
-    ac dec 40 1 1g
-    let voltagegain = -v(fb)/v(fbi)
-    set voltageplot = $curplot
+    let ib = 1
+    foreach breakname fb out
+      set forwardnode = $forwardnodes[$&ib]
+      set returnnode = $returnnodes[$&ib]
+      set label = {$breakname}_$point
 
-    * current injection
-    * i(vinject) is the part of the 1 A put into fbi that flows on into the divider tap.
-    alter @vinject[acmag] = 0
-    alter @iinject[acmag] = 1
-    ac dec 40 1 1g
-    let returned = i(vinject)
-    let currentgain = returned/(1 - returned)
+      * voltage injection
+      alter @vinject_fb[acmag] = 0
+      alter @iinject_fb[acmag] = 0
+      alter @vinject_out[acmag] = 0
+      alter @iinject_out[acmag] = 0
+      alter @vinject_{$breakname}[acmag] = 1
+      ac dec 40 1 1g
+      let voltagegain = -v($returnnode)/v($forwardnode)
+      set voltageplot = $curplot
 
-    * true loop gain (Tian)
-    let fromvoltage = {$voltageplot}.voltagegain
-    let loopgain = (fromvoltage*currentgain - 1)/(fromvoltage + currentgain + 2)
-    let gaindb = db(loopgain)
-    let phase = 180/pi*cph(loopgain)
-    let logf = ln(real(frequency))
+      * current injection
+      * The current through the voltage source is the part of the 1 A put into the forward node
+      * that flows on into the return node.
+      alter @vinject_{$breakname}[acmag] = 0
+      alter @iinject_{$breakname}[acmag] = 1
+      ac dec 40 1 1g
+      let returned = i(vinject_{$breakname})
+      let currentgain = returned/(1 - returned)
 
-    * low-frequency gain
-    let k = 0
-    while real(frequency[k+1]) lt 10
-      let k = k + 1
-    end
-    let share = (ln(10) - logf[k])/(logf[k+1] - logf[k])
-    let lowgain = gaindb[k] + share*(gaindb[k+1] - gaindb[k])
-    echo "gain_{$point}_db = $&lowgain"
-    * The dominant pole can sit below 1 Hz, so the gain may lag there, but it never leads.
-    if phase[0] gt 45
-      echo "Error: loop gain at $point leads at 1 Hz, so its feedback is positive"
-      let broken = broken + 1
-    end
+      * true loop gain (Tian)
+      let fromvoltage = {$voltageplot}.voltagegain
+      let loopgain = (fromvoltage*currentgain - 1)/(fromvoltage + currentgain + 2)
+      let gaindb = db(loopgain)
+      let phase = 180/pi*cph(loopgain)
+      let logf = ln(real(frequency))
 
-    * unity-gain crossings, worst margin
-    let crossings = 0
-    let margin = 1e9
-    let ugf = 0
-    let k = 0
-    while k lt length(gaindb) - 1
-      if (gaindb[k] gt 0) ne (gaindb[k+1] gt 0)
-        let share = gaindb[k]/(gaindb[k] - gaindb[k+1])
-        let here = 180 + phase[k] + share*(phase[k+1] - phase[k])
-        let crossings = crossings + 1
-        if here lt margin
-          let margin = here
-          let ugf = exp(logf[k] + share*(logf[k+1] - logf[k]))/1e6
+      * low-frequency gain
+      let k = 0
+      while real(frequency[k+1]) lt 10
+        let k = k + 1
+      end
+      let share = (ln(10) - logf[k])/(logf[k+1] - logf[k])
+      let lowgain = gaindb[k] + share*(gaindb[k+1] - gaindb[k])
+      echo "gain_{$label}_db = $&lowgain"
+      * The dominant pole can sit below 1 Hz, so the gain may lag there, but it never leads.
+      if phase[0] gt 45
+        echo "Error: loop gain at $label leads at 1 Hz, so its feedback is positive"
+        let broken = broken + 1
+      end
+
+      * unity-gain crossings, worst margin
+      let crossings = 0
+      let margin = 1e9
+      let ugf = 0
+      let k = 0
+      while k lt length(gaindb) - 1
+        if (gaindb[k] gt 0) ne (gaindb[k+1] gt 0)
+          let share = gaindb[k]/(gaindb[k] - gaindb[k+1])
+          let here = 180 + phase[k] + share*(phase[k+1] - phase[k])
+          let crossings = crossings + 1
+          if here lt margin
+            let margin = here
+            let ugf = exp(logf[k] + share*(logf[k+1] - logf[k]))/1e6
+          end
+        end
+        let k = k + 1
+      end
+
+      * An unreadable break voids pm_deg rather than leaving the point out.
+      if crossings eq 0
+        echo "Error: loop gain at $label never crosses unity between 1 Hz and 1 GHz"
+        let broken = broken + 1
+      else
+        if crossings gt 1
+          echo "note: loop gain at $label crosses unity $&crossings times, the worst crossing is reported"
+        end
+        echo "pm_{$label}_deg = $&margin"
+        echo "ugf_{$label}_mhz = $&ugf"
+        if margin lt worst
+          let worst = margin
+        end
+        if (ib eq 1) and (il eq 4) and (ic eq 3)
+          let reportugf = ugf
         end
       end
-      let k = k + 1
-    end
 
-    if crossings eq 0
-      echo "Error: loop gain at $point never crosses unity between 1 Hz and 1 GHz"
-      let broken = broken + 1
-    else
-      if crossings gt 1
-        echo "note: loop gain at $point crosses unity $&crossings times, the worst crossing is reported"
-      end
-      echo "pm_{$point}_deg = $&margin"
-      echo "ugf_{$point}_mhz = $&ugf"
-      if margin lt worst
-        let worst = margin
-      end
-      if (il eq 4) and (ic eq 3)
-        let reportugf = ugf
-      end
+      let ib = ib + 1
     end
 
     let ic = ic + 1
