@@ -24,9 +24,9 @@ xsink nsink nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.
 xsinkcascode nsinkdrain nc nsink 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 vsinkdrain nsinkdrain 0 0.6
 
-* eleven more sink units, the rest of the stages' load on nb and nc
-xsinkload nload nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=11
-xsinkloadcascode nloaddrain nc nload 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=11
+* thirteen more units, the stages' cascodes on nc and more than their sinks on nb
+xsinkload nload nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=13 mult=13
+xsinkloadcascode nloaddrain nc nload 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=13 mult=13
 vsinkload nloaddrain 0 0.6
 
 * measured pfet source unit with its cascode, drain held 0.6 V below the supply
@@ -34,8 +34,9 @@ xsource psource pb sup sup sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.
 xsourcecascode psourcedrain pc psource sup sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 vsourcedrain psourcedrain sup -0.6
 
-xsourceload pload pb sup sup sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=11
-xsourceloadcascode ploaddrain pc pload sup sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=11
+* fifteen more units, the fold sources on pb and more than their cascodes on pc
+xsourceload pload pb sup sup sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=15 mult=15
+xsourceloadcascode ploaddrain pc pload sup sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=15 mult=15
 vsourceload ploaddrain sup -0.6
 
 .control
@@ -75,8 +76,12 @@ meas tran vds_lp_max max vds from=$&lp_from to=$&lp_to
 meas tran vsd_fast_max max vsd from=$&fast_from to=$&fast_to
 meas tran vsd_lp_max max vsd from=$&lp_from to=$&lp_to
 
+* start-up ends when both the nfet and the pfet unit hold within 5%
 let settle = abs(iu - iu_fast) / iu_fast
-meas tran tsettle when settle=0.05 cross=last from=0 to=$&fast_to
+meas tran tsettle_n when settle=0.05 cross=last from=0 to=$&fast_to
+let settle_p = abs(iup - iup_fast) / iup_fast
+meas tran tsettle_p when settle_p=0.05 cross=last from=0 to=$&fast_to
+let tsettle = max(tsettle_n, tsettle_p)
 
 let iu_fast_ua = iu_fast * 1e6
 let iu_lp_ua = iu_lp * 1e6
@@ -130,23 +135,28 @@ echo "startup_us = $&startup_us"
 * block that comes up in a wrong state fails its measure.
 set final_fast = "$&iu_fast"
 set final_lp = "$&iu_lp"
+set final_p_fast = "$&iup_fast"
+set final_p_lp = "$&iup_lp"
 foreach case 1 2 3
   if $case = 1
     set label = lp
     set tr = 1e-6
     set final = $final_lp
+    set final_p = $final_p_lp
     alterparam lpmstart=1
   end
   if $case = 2
     set label = slow
     set tr = 100e-6
     set final = $final_fast
+    set final_p = $final_p_fast
     alterparam lpmstart=0
   end
   if $case = 3
     set label = slow_lp
     set tr = 100e-6
     set final = $final_lp
+    set final_p = $final_p_lp
     alterparam lpmstart=1
   end
 
@@ -158,7 +168,11 @@ foreach case 1 2 3
 
   let iu = -vsinkdrain#branch
   let settle = abs(iu - $final) / $final
-  meas tran tsettle when settle=0.05 cross=last
+  meas tran tsettle_n when settle=0.05 cross=last
+  let iup = vsourcedrain#branch
+  let settle_p = abs(iup - $final_p) / $final_p
+  meas tran tsettle_p when settle_p=0.05 cross=last
+  let tsettle = max(tsettle_n, tsettle_p)
   meas tran vin_settled find v(sup) at=$&tsettle
   let startup = (tsettle - $tr) * 1e6
   if startup < 0

@@ -21,72 +21,62 @@ xstart_pulldown startup ncore vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad
 * pulls pcore down with tens of uA while the core is off
 xstart_kick pcore startup vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* NB LEG
-* one core copy always, seven more in fast mode
-xnb_copy nb pcore vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xnb_copyfast nb_fast pcore vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=7 mult=7
+* Every leg carries eight core copies in both modes. Low-power mode switches
+* seven more diode units onto the leg, so its voltage drops to the one-copy
+* value while the node stays driven. The mode change then dumps no charge from
+* a floating fast copy onto the stages' gates, and the legs settle as fast in
+* low-power mode as in fast mode.
 
-* The nfet half of each transmission gate loses its drive when nb or nc sits
-* high at ss_cold, and the pfet half takes over there. Every mode switch is
-* l=0.5, which keeps its leakage at ff_hot out of the 0.25 uA legs.
-xnb_switchn nb_fast ffon nb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xnb_switchp nb_fast lowpower nb vin sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* NB LEG
+xnb_copy nb pcore vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=8 mult=8
 
 * cascode unit over a sink unit, so the sink's Vds matches the stages'
 xnb_cascode nb nc nb_tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xnb_sink nb_tail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
+* low-power diode units
+xnb_cascodelp nb_low nc nb_taillp vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=7 mult=7
+xnb_sinklp nb_taillp nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=7 mult=7
+
+* The switches sit at the diodes' drains, where a drop moves no gate and the
+* switched node is a junction of a few fF. l=0.5 keeps their leakage at
+* ff_hot out of the leg.
+xnb_switchlp nb lowpower nb_low vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
 * PB LEG
-xpb_copy pb ncore vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xpb_copyfast pb_fast ncore vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=7 mult=7
-* pb sits low, so an nfet alone switches well
-xpb_switch pb_fast ffon pb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpb_copy pb ncore vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=8 mult=8
 
 * cascode unit over a source unit
 xpb_cascode pb pc pb_tail vin sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xpb_source pb_tail pb vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
+* low-power diode units
+xpb_cascodelp pb_low pc pb_taillp vin sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=7 mult=7
+xpb_sourcelp pb_taillp pb vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=7 mult=7
+* pb sits low, so an nfet alone switches well
+xpb_switchlp pb lowpower pb_low vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
 * NC LEG
 * The replica cascode stands on a resistor that carries the leg current, and
-* its drop becomes the Vds of every sink under a cascode. Fast mode runs eight
-* copies through one replica and one resistor unit, low-power mode two copies
-* through two replicas and four units, so the drop and the replica's current
-* density stay those of the stages in both modes.
-xnc_copy nc pcore vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2 mult=2
-xnc_copyfast nc_fast pcore vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=6 mult=6
-xnc_switchn nc_fast ffon nc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xnc_switchp nc_fast lowpower nc vin sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-
-* cascode units
+* its drop becomes the Vds of every sink under a cascode. One replica in fast
+* mode and eight in low-power mode keep the replica's current density that of
+* the stages' cascodes in both modes.
+xnc_copy nc pcore vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=8 mult=8
 xnc_replica nc nc nc_source vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xnc_replicalp nc_low nc nc_source vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xnc_replicalp nc_low nc nc_source vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=7 mult=7
 xnc_switchlp nc lowpower nc_low vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* 132 kOhm units, 0.26 V at tt
-xnc_r1 nc_source nc_r1 vss sky130_fd_pr__res_high_po w=1 l=405
-xnc_r2 nc_r1 nc_r2 vss sky130_fd_pr__res_high_po w=1 l=405
-xnc_r3 nc_r2 nc_r3 vss sky130_fd_pr__res_high_po w=1 l=405
-xnc_r4 nc_r3 vss vss sky130_fd_pr__res_high_po w=1 l=405
-* a few hundred ohms against 132 kOhm
-xnc_bypass nc_r1 ffon vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* 132 kOhm, 0.26 V at tt
+xnc_r1 nc_source vss vss sky130_fd_pr__res_high_po w=1 l=405
 
 * PC LEG
-xpc_copy pc ncore vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2 mult=2
-xpc_copyfast pc_fast ncore vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=6 mult=6
-* pc falls to 0.18 V at ss_cold, so only an nfet switches there
-xpc_switch pc_fast ffon pc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-
-* cascode units
+xpc_copy pc ncore vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=8 mult=8
 xpc_replica pc pc pc_source vin sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xpc_replicalp pc_low pc pc_source vin sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xpc_switchlp pc_low lowpower pc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpc_replicalp pc_low pc pc_source vin sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=7 mult=7
+* pc falls to 0.18 V at ss_cold, so an nfet alone switches there
+xpc_switchlp pc lowpower pc_low vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* 132 kOhm units
-xpc_r1 pc_r1 pc_source vss sky130_fd_pr__res_high_po w=1 l=405
-xpc_r2 pc_r2 pc_r1 vss sky130_fd_pr__res_high_po w=1 l=405
-xpc_r3 pc_r3 pc_r2 vss sky130_fd_pr__res_high_po w=1 l=405
-xpc_r4 vin pc_r3 vss sky130_fd_pr__res_high_po w=1 l=405
-xpc_bypass pc_r1 lowpower vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpc_r1 vin pc_source vss sky130_fd_pr__res_high_po w=1 l=405
 
 * MODE INVERTERS
 * small, each drives the next inverter and a few switch gates
