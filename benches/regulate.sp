@@ -87,9 +87,9 @@ foreach event startup fast_rise fast_fall to_lp lp_rise lp_fall lp_load to_fast
 end
 
 * MODE KICKS
-* The peak deviation in the 5 us after each mode change, which the readings 20 us later do not see.
-let kick_to_lp_mv = vecmax(deviation*(time ge 50e-6)*(time le 55e-6))*1e3
-let kick_to_fast_mv = vecmax(deviation*(time ge 100e-6)*(time le 105e-6))*1e3
+* The peak deviation in the 10 us after each mode change, which the readings 20 us later do not see.
+let kick_to_lp_mv = vecmax(deviation*(time ge 50e-6)*(time le 60e-6))*1e3
+let kick_to_fast_mv = vecmax(deviation*(time ge 100e-6)*(time le 110e-6))*1e3
 let mode_kick_mv = max(kick_to_lp_mv, kick_to_fast_mv)
 echo "kick_to_lp_mv = $&kick_to_lp_mv"
 echo "kick_to_fast_mv = $&kick_to_fast_mv"

@@ -22,10 +22,9 @@ xstart_pulldown startup ncore vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad
 xstart_kick pcore startup vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * Every leg carries eight core copies in both modes. Low-power mode switches
-* seven more diode units onto the leg, so its voltage drops to the one-copy
-* value while the node stays driven. The mode change then dumps no charge from
-* a floating fast copy onto the stages' gates, and the legs settle as fast in
-* low-power mode as in fast mode.
+* seven more diode units onto each leg, which brings its voltage to the
+* one-copy value while the node stays driven. No fast copy floats, so a mode
+* change dumps no stored charge onto the stages' gates.
 
 * NB LEG
 xnb_copy nb pcore vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=8 mult=8
@@ -41,7 +40,7 @@ xnb_sinklp nb_taillp nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 
 * The switches sit at the diodes' drains, where a drop moves no gate and the
 * switched node is a junction of a few fF. l=0.5 keeps their leakage at
 * ff_hot out of the leg.
-xnb_switchlp nb lowpower nb_low vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnb_switchlp nb lowpower_slow nb_low vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * PB LEG
 xpb_copy pb ncore vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=8 mult=8
@@ -54,7 +53,7 @@ xpb_source pb_tail pb vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps
 xpb_cascodelp pb_low pc pb_taillp vin sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=7 mult=7
 xpb_sourcelp pb_taillp pb vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=7 mult=7
 * pb sits low, so an nfet alone switches well
-xpb_switchlp pb lowpower pb_low vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpb_switchlp pb lowpower_slow pb_low vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * NC LEG
 * The replica cascode stands on a resistor that carries the leg current, and
@@ -64,7 +63,7 @@ xpb_switchlp pb lowpower pb_low vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.2
 xnc_copy nc pcore vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=8 mult=8
 xnc_replica nc nc nc_source vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xnc_replicalp nc_low nc nc_source vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=7 mult=7
-xnc_switchlp nc lowpower nc_low vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xnc_switchlp nc lowpower_slow nc_low vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * 132 kOhm, 0.26 V at tt
 xnc_r1 nc_source vss vss sky130_fd_pr__res_high_po w=1 l=405
@@ -74,12 +73,12 @@ xpc_copy pc ncore vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.5
 xpc_replica pc pc pc_source vin sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xpc_replicalp pc_low pc pc_source vin sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=7 mult=7
 * pc falls to 0.18 V at ss_cold, so an nfet alone switches there
-xpc_switchlp pc lowpower pc_low vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpc_switchlp pc lowpower_slow pc_low vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 xpc_r1 vin pc_source vss sky130_fd_pr__res_high_po w=1 l=405
 
 * MODE INVERTERS
-* small, each drives the next inverter and a few switch gates
+* small, each drives the next inverter
 xinv1_n lpm_inverted lpm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xinv1_p lpm_inverted lpm vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xinv2_n lowpower lpm_inverted vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -87,6 +86,18 @@ xinv2_p lowpower lpm_inverted vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29
 * edges under 4 ns into 1 pF at ss_cold
 xinv3_n ffon lowpower vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xinv3_p ffon lowpower vin vin sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+
+* SLOW LEG SWITCH DRIVE
+* A weak copy of the core pfet charges the leg switches' gates and 0.2 pF, so
+* the low-power diode units come in over 2.8 to 5.3 us and the stages' currents
+* fall without kicking the output. The switches open within 6 ns when fast mode
+* returns. At power-up in low-power mode the same slow edge keeps the stages at
+* fast-mode bias for the first microseconds, so the loop does not slew on an
+* eighth of its current.
+xslow_n lowpower_slow lpm_inverted vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xslow_p lowpower_slow lpm_inverted slow_source vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xslow_source slow_source pcore vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xslow_cap lowpower_slow vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * WIRE LOADS
 cw_nb nb vss 50f
