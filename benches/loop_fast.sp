@@ -74,7 +74,7 @@ repeat 4
       alter @vinject_out[acmag] = 0
       alter @iinject_out[acmag] = 0
       alter @vinject_{$breakname}[acmag] = 1
-      ac dec 40 1 1g
+      ac dec 40 1 10g
       let voltagegain = -v($returnnode)/v($forwardnode)
       set voltageplot = $curplot
 
@@ -83,7 +83,7 @@ repeat 4
       * that flows on into the return node.
       alter @vinject_{$breakname}[acmag] = 0
       alter @iinject_{$breakname}[acmag] = 1
-      ac dec 40 1 1g
+      ac dec 40 1 10g
       let returned = i(vinject_{$breakname})
       let currentgain = returned/(1 - returned)
 
@@ -128,7 +128,7 @@ repeat 4
 
       * An unreadable break voids pm_deg rather than leaving the point out.
       if crossings eq 0
-        echo "Error: loop gain at $label never crosses unity between 1 Hz and 1 GHz"
+        echo "Error: loop gain at $label never crosses unity between 1 Hz and 10 GHz"
         let broken = broken + 1
       else
         if crossings gt 1

@@ -11,9 +11,10 @@ xmin2 fb2 fbi tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.
 xmtail tail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * FOLD SOURCES
-* eight bias units each, 16 uA, at the pb leg's own density and length
-xmfs1 fb1 pb vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmfs2 fb2 pb vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* six bias units each, 12 uA, at the pb leg's own density and length, so
+* each cascode branch keeps 8 uA at rest
+xmfs1 fb1 pb vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfs2 fb2 pb vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CASCODES
 * gmfb1, non-inverting path from Cm1 at fb1 to n1
