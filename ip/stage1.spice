@@ -29,8 +29,4 @@ xmnbm nmb nm vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=6 mult=6 ad=0.58 as=0.58 
 xmnbo n1b nm vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * WIRE LOADS
-cw_fb1 fb1 vss 20f
-cw_fb2 fb2 vss 20f
-cw_n1 n1 vss 10f
-cw_nm nm vss 10f
 .ends zinlo_stage1

@@ -32,7 +32,4 @@ xmnd db db vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 xmboost pg db vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRE LOADS
-cw_d1 d1 vss 10f
-cw_gb gb vss 10f
-cw_db db vss 5f
 .ends zinlo_stage2
