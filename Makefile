@@ -2,7 +2,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 TOPS := $(filter-out %.limits.toml,$(CONFIGS))
 TESTS := $(wildcard tests/test_*.py)
 
-.PHONY: all regulate build test corners clean
+.PHONY: all regulate build test corners clean layout picture
 
 all: regulate
 
@@ -15,7 +15,7 @@ regulate:
 build:
 	@for config in $(TOPS); do signoff validate $$config || exit 1; done
 
-test: build
+test: build layout
 	@for config in $(TOPS); do signoff run $$config || exit 1; done
 ifneq ($(TESTS),)
 	python3 -m pytest -q tests
@@ -30,6 +30,31 @@ corners:
 	    signoff sim signoff/zinlo.toml $$bench --corner $$corner --out build/corners/$$bench.$$corner || exit 1; \
 	  done; \
 	done
+
+# CORE LAYOUT
+# Magic's generators draw one cell for each device size in the list that
+# core.py writes, and core.py then places and wires them.
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+NETLISTS := ip/core.spice ip/stage1.spice ip/stage2.spice ip/divider.spice
+
+layout: build/layout/zinlo_core.gds
+
+build/layout/devices.txt: layout/core.py $(NETLISTS)
+	$(PYTHON_EXE) layout/core.py devices
+
+build/layout/devices.done: build/layout/devices.txt layout/devices.tcl
+	rm -rf build/layout/devices
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl < /dev/null > build/layout/devices.log 2>&1
+	touch $@
+
+build/layout/zinlo_core.gds: build/layout/devices.done layout/core.py $(NETLISTS)
+	$(PYTHON_EXE) layout/core.py
+
+picture: doc/core_layout.png
+
+doc/core_layout.png: build/layout/zinlo_core.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@ 1200 500
 
 clean:
 	rm -rf build

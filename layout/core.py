@@ -1,3 +1,4 @@
+import math
 import re
 import sys
 from pathlib import Path
@@ -50,7 +51,8 @@ PORTS = "vin vss vref fb fbi vout n1 pg ffon nb nc pb pc".split()
 DIVIDER = [("n", [("drurrurrurrurd", {"r": [f"xdiv/xrl{n}" for n in range(1, 9)], "u": [f"xdiv/xru{n}" for n in range(1, 5)],
                                         "d": ["xdiv/xrd1", "xdiv/xrd2"]})])]
 STAGE1 = [
-    ("n", [("d|ABBAABBAABBA|d", {"A": "xs1/xmnbm", "B": "xs1/xmnbo"}),
+    ("n", [("d|ABBAAB|d", {"A": "xs1/xmnbm", "B": "xs1/xmnbo"}),
+           ("d|BAABBA|d", {"A": "xs1/xmnbm", "B": "xs1/xmnbo"}),
            ("d|A|BB|AA|BB|AA|BB|A|d", {"A": "xs1/xmncm", "B": "xs1/xmnco"}),
            ("dTTTTd", {"T": "xs1/xmtail"})]),
     ("n", [("d|AB|d", {"A": "xs1/xmin1", "B": "xs1/xmin2"}),
@@ -66,9 +68,8 @@ STAGE2 = [
     ("p", [("d|ABBA|d", {"A": "xs2/xmpd", "B": "xs2/xmpo"})]),
 ]
 COLUMNS = [DIVIDER, STAGE1, STAGE2]
-# MIM stacks on the left and on the right of the columns, bottom to top
-MIMS_LEFT = ["xcm2", "xcm1a"]
-MIMS_RIGHT = ["xcm1b", "xs2/xcb"]
+# MIM stacks above a column, by its index, or in the column of MIMs on the right, bottom to top
+MIM_STACKS = [("xcm2", 2), ("xcm1b", "right"), ("xcm1a", "right"), ("xs2/xcb", "right")]
 
 # GEOMETRY
 GRID = 5  # nm
@@ -415,17 +416,17 @@ class Core:
             right = max(right, ring.right)
         return right, y - GROUP_GAP
 
-    def field(self, column, nets, x):
-        """Spines on metal 3 right of a column, one for each net that leaves its track. Returns the field's right."""
-        counts = {}
+    def field(self, column, nets, x, forced):
+        """Spines on metal 3 right of a column, one for each net that leaves its track or is forced. Returns the field's right."""
+        counts = {net: 0 for net in forced}
         for track in self.tracks:
             if track[0] == column:
                 counts[track[1]] = counts.get(track[1], 0) + 1
         for net in sorted(counts, key=lambda net: (net not in PORTS, net)):
             if counts[net] > 1 or net in nets:
                 x += SPINE_PITCH
-                ys = [track[2] for track in self.tracks if track[0] == column and track[1] == net]
-                self.spines[column, net] = [x, min(ys), max(ys)]
+                ys = [track[2] for track in self.tracks if track[0] == column and track[1] == net] or [None]
+                self.spines[column, net] = [x, min(ys), max(ys)] if ys[0] is not None else [x, math.inf, -math.inf]
         return x + SPINE_PITCH
 
     def draw_tracks(self):
@@ -451,9 +452,10 @@ class Core:
             spine[1], spine[2] = min(spine[1], y), max(spine[2], y)
             self.square("via3", spine[0], y, 200)
 
-    def mim_stack(self, name, x, y, from_left):
-        """The units of one MIM in a grid from (x, y), above a gap for the two straps. Returns the ends of the straps and the top."""
-        model, w, l, m, split = SIZES[name]
+    def mim_stack(self, name, x, y, spines):
+        """The units of one MIM in a grid from (x, y), above a gap for its two straps, which run to the spines {net: x}.
+        Returns the straps as (net, y, x from, x to) and the top of the stack."""
+        _, _, _, _, split = SIZES[name]
         top_net, bottom_net = self.devices[name][1][:2]
         cell = self.cell(device_cell(name))
         bbox = cell.bbox()
@@ -461,14 +463,13 @@ class Core:
         plates, strips, y_units = [], [], y + MIM_GAP
         for row in range(split):
             for col in range(split):
+                # The left units are mirrored, so that each bridge between top plates crosses no bottom strip.
                 mirror = split > 1 and col == 0
-                left = x + col * pitch_x
-                move = self.place(cell, left - (-bbox.right if mirror else bbox.left), y_units + row * pitch_y - bbox.bottom, mirror)
+                move = self.place(cell, x + col * pitch_x - (-bbox.right if mirror else bbox.left), y_units + row * pitch_y - bbox.bottom, mirror)
                 metal = sorted(self.shapes_of(cell, "met4", move), key=lambda shape: shape.width())
                 strips.append(metal[0])
                 plates.append(metal[-1])
         if split > 1:
-            plate = self.shapes_of(cell, "met3", db.Trans())[0]
             self.box("met3", x, y_units, x + (split - 1) * pitch_x + bbox.width(), y_units + (split - 1) * pitch_y + bbox.height())
             for row in range(split):
                 for col in range(split - 1):
@@ -478,32 +479,31 @@ class Core:
                 for col in range(split):
                     a, b = plates[row * split + col], plates[(row + 1) * split + col]
                     self.box("met4", a.center().x - 1000, a.top - 1000, a.center().x + 1000, b.bottom + 1000)
-        plate = plates[0] if from_left else plates[split - 1]
-        strip = min(strips[:split], key=lambda shape: shape.center().x) if from_left else max(strips[:split], key=lambda shape: shape.center().x)
-        ends = [(top_net, plate.center().x, plate.bottom), (bottom_net, strip.center().x, strip.bottom)]
-        # the strap that ends farther in lies lower, so no jog crosses the other strap
-        ends.sort(key=lambda end: end[1] if from_left else -end[1], reverse=True)
+        ends = []
+        for net, shapes in ((top_net, plates[:split]), (bottom_net, strips[:split])):
+            spine = spines[net]
+            target = min(shapes, key=lambda shape: abs(shape.center().x - spine))
+            ends.append((net, target.center().x, target.bottom, spine))
+
+        # Each strap jogs up into its plate, so the jog of the lower strap must not meet the upper strap.
+        def crosses(low, high):
+            return min(high[1], high[3]) <= low[1] <= max(high[1], high[3])
+
+        if crosses(ends[0], ends[1]):
+            ends.reverse()
+            if crosses(ends[0], ends[1]):
+                sys.exit(f"layout/core.py: the straps of {name} cross; move its stack")
         straps = []
-        for index, (net, x_end, y_end) in enumerate(ends):
+        for index, (net, x_end, y_end, spine) in enumerate(ends):
             y_strap = y + 1000 + index * STRAP_PITCH
             self.box("met4", x_end - STRAP_WIDTH / 2, y_strap, x_end + STRAP_WIDTH / 2, y_end + 100)
-            straps.append((net, y_strap, x_end))
+            straps.append((net, y_strap, x_end, spine))
         return straps, y_units + (split - 1) * pitch_y + bbox.height()
 
-    def mim_column(self, names, x, y, from_left):
-        straps = []
-        for name in names:
-            more, y = self.mim_stack(name, x, y, from_left)
-            straps += more
-        return straps, y
-
-    def mim_width(self, names):
-        widths = []
-        for name in names:
-            split = SIZES[name][4]
-            bbox = self.cell(device_cell(name)).bbox()
-            widths.append(split * bbox.width() + (split - 1) * 1000)
-        return max(widths)
+    def mim_size(self, name):
+        split = SIZES[name][4]
+        bbox = self.cell(device_cell(name)).bbox()
+        return split * bbox.width() + (split - 1) * 1000, split * (bbox.height() + 1000) - 1000 + MIM_GAP
 
 
 def main():
@@ -539,7 +539,7 @@ def write_device_list(devices):
             for segments in rows:
                 for segment in segments:
                     specs[segment.cell[0]] = segment.cell
-    for name in MIMS_LEFT + MIMS_RIGHT:
+    for name, _ in MIM_STACKS:
         spec = device_cell(name)
         specs[spec[0]] = spec
     BUILD.mkdir(parents=True, exist_ok=True)
@@ -551,7 +551,6 @@ def write_device_list(devices):
 def draw(devices):
     columns = planned(devices)
     core = Core(devices)
-    mim_nets = {net for name in MIMS_LEFT + MIMS_RIGHT for net in devices[name][1][:2]}
     where = {}
     for index, groups in enumerate(columns):
         for _, rows in groups:
@@ -559,7 +558,19 @@ def draw(devices):
                 for segment in segments:
                     for net in segment.nets():
                         where.setdefault(net, set()).add(index)
-    shared = {net for net, found in where.items() if len(found) > 1} | set(PORTS) | mim_nets
+
+    # A MIM takes each net from the field right of its column, or else from the one left of it.
+    last = len(columns) - 1
+    fields = {}
+    for name, place in MIM_STACKS:
+        column = last if place == "right" else place
+        for net in devices[name][1][:2]:
+            side = column - 1 if place != "right" and column not in where.get(net, ()) and column - 1 in where.get(net, ()) else column
+            fields[name, net] = side
+    forced = {}
+    for (name, net), column in fields.items():
+        forced.setdefault(column, set()).add(net)
+    shared = {net for net, found in where.items() if len(found) > 1} | set(PORTS)
     ends = {}
     for groups in columns:
         for _, rows in groups:
@@ -567,47 +578,59 @@ def draw(devices):
                 for segment in segments:
                     for net in segment.below() + segment.above():
                         ends[net] = ends.get(net, 0) + 1
-    core.lonely = {net for net, count in ends.items() if count == 1 and net not in shared}
+    core.lonely = {net for net, count in ends.items() if count == 1 and net not in shared | {net for _, net in fields}}
 
     # COLUMNS AND THEIR SPINES
-    left_width = core.mim_width(MIMS_LEFT)
-    x, top = left_width + COLUMN_GAP * 2, 0
+    x, top, boxes = 0, 0, []
     for index, groups in enumerate(columns):
         right, height = core.draw_column(index, groups, x, 0)
+        boxes.append((x, right, height))
         top = max(top, height)
-        x = core.field(index, shared, right) + COLUMN_GAP
+        x = core.field(index, shared | forced.get(index, set()), right, forced.get(index, set()))
+        x += COLUMN_GAP
 
     # PORTS WITH NO DEVICE
-    # ffon has no device in the core yet, so it is a labelled stub beside the last field.
+    # ffon has no device in the core yet, so it is a labelled stub in the last field.
     for net in PORTS:
         if net not in where:
-            core.spines[len(columns) - 1, net] = [x - COLUMN_GAP, top / 2 - 1000, top / 2 + 1000]
+            core.spines[last, net] = [x - COLUMN_GAP + SPINE_PITCH, top / 2, top / 2]
             x += SPINE_PITCH
 
     # MIM STACKS AND STRAPS
-    # The right column starts higher, so that no strap of one column shares a height with one of the other.
-    left_straps, left_top = core.mim_column(MIMS_LEFT, 0, 0, False)
-    right_straps, right_top = core.mim_column(MIMS_RIGHT, x + COLUMN_GAP, 2 * STRAP_PITCH + 500, True)
-    heights = sorted(y for _, y, _ in left_straps + right_straps)
+    used, keep_out, heights = [], [], {}
+    right_x = x + COLUMN_GAP
+    for name, place in MIM_STACKS:
+        if place == "right":
+            x_stack, y_stack = right_x, heights.get("right", 0)
+        else:
+            left, right, height = boxes[place]
+            x_stack, y_stack = left, heights.get(place, height + GROUP_GAP)
+            width, _ = core.mim_size(name)
+            if x_stack + width > right:
+                sys.exit(f"layout/core.py: {name} is wider than column {place}")
+        spines = {net: core.spines[fields[name, net], net][0] for net in devices[name][1][:2]}
+        straps, stack_top = core.mim_stack(name, x_stack, y_stack, spines)
+        heights[place] = stack_top + 1000
+        for net, y, x_end, spine in straps:
+            core.strap(net, y, min(x_end, spine) - 200, max(x_end, spine) + 200, [fields[name, net]])
+            used.append(y)
+        width, height = core.mim_size(name)
+        keep_out.append(db.Box(snap(x_stack), snap(y_stack + MIM_GAP), snap(x_stack + width), snap(y_stack + height)))
+    heights = sorted(used)
     if any(b - a < STRAP_PITCH for a, b in zip(heights, heights[1:])):
         sys.exit("layout/core.py: two MIM straps share a height; move a MIM stack")
-    used = []
-    for net, y, x_end in left_straps:
-        column = min(column for column, other in core.spines if other == net)
-        core.strap(net, y, x_end - STRAP_WIDTH / 2, core.spines[column, net][0] + 200, [column])
-        used.append(y)
-    for net, y, x_end in right_straps:
-        column = max(column for column, other in core.spines if other == net)
-        core.strap(net, y, core.spines[column, net][0] - 200, x_end + STRAP_WIDTH / 2, [column])
-        used.append(y)
+
+    # STRAPS BETWEEN FIELDS
     y = 1000
     for net in sorted({net for _, net in core.spines}):
         found = sorted(column for column, other in core.spines if other == net)
         if len(found) < 2:
             continue
-        while any(abs(y - other) < STRAP_PITCH for other in used):
+        x_from, x_to = core.spines[found[0], net][0] - 200, core.spines[found[-1], net][0] + 200
+        while any(abs(y - other) < STRAP_PITCH for other in used) or any(
+                box.overlaps(db.Box(snap(x_from), snap(y - 1000), snap(x_to), snap(y + 1000))) for box in keep_out):
             y += STRAP_PITCH
-        core.strap(net, y, core.spines[found[0], net][0] - 200, core.spines[found[-1], net][0] + 200, found)
+        core.strap(net, y, x_from, x_to, found)
         used.append(y)
         y += STRAP_PITCH
 
