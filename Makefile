@@ -2,7 +2,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 TOPS := $(filter-out %.limits.toml,$(CONFIGS))
 TESTS := $(wildcard tests/test_*.py)
 
-.PHONY: all regulate build test corners clean layout picture
+.PHONY: all regulate build test corners crossings clean layout picture
 
 all: regulate
 
@@ -55,6 +55,16 @@ picture: doc/core_layout.png
 
 doc/core_layout.png: build/layout/zinlo_core.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@ 1200 500
+
+# the passives crossed against the transistors, at both supply ends, outside CI
+CROSSINGS := ff_rchigh_cold ff_rchigh_hot ss_rclow_cold ss_rclow_hot
+crossings:
+	@for bench in bias loop_fast loop_lp load_step startup regulate dropout static_error; do \
+	  for corner in $(CROSSINGS); do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --at vdd=1.6,1.95 \
+	      --out build/crossings/$$bench.$$corner || exit 1; \
+	  done; \
+	done
 
 clean:
 	rm -rf build

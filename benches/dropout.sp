@@ -1,6 +1,5 @@
 ZINLO dropout at 20 mA, supply lowered slowly, fast mode
 .include $ROOT/ip/zinlo.spice
-.include $ROOT/ip/core.spice
 
 * SUPPLY AND REFERENCE
 * The supply falls at about 20 mV/us from 30 us, slow against the loop, so the output follows it quasi-statically.

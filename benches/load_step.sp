@@ -1,6 +1,5 @@
 ZINLO load step, 0.1 to 20 to 0.1 mA in 100 ns, 100 pF, settled in fast mode and 2 us after low-power mode
 .include $ROOT/ip/zinlo.spice
-.include $ROOT/ip/core.spice
 .param wake=0
 
 * SUPPLY AND REFERENCE

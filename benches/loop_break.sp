@@ -1,5 +1,4 @@
 ZINLO phase margin at 20 mA and 100 pF, double-injection break against an inductor break
-.include $ROOT/ip/core.spice
 
 * SUPPLY AND MODE
 vsupply vin 0 {vdd}

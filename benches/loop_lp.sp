@@ -1,5 +1,4 @@
 ZINLO loop gain in low-power mode, broken by double injection at the divider tap and at the output
-.include $ROOT/ip/core.spice
 
 * SUPPLY AND REFERENCE
 vsupply vin 0 {vdd}

@@ -1,6 +1,5 @@
 ZINLO output noise in fast mode at 10 mA
 .include $ROOT/ip/zinlo.spice
-.include $ROOT/ip/core.spice
 
 * SUPPLY AND REFERENCE
 * The reference's source resistance is noiseless to keep its noise out of the figure.

@@ -1,6 +1,5 @@
 ZINLO supply rejection in fast mode at 10 mA
 .include $ROOT/ip/zinlo.spice
-.include $ROOT/ip/core.spice
 
 * SUPPLY AND REFERENCE
 vsupply vin 0 dc {vdd} ac 1

@@ -1,6 +1,5 @@
 ZINLO quiescent current, no load, fast then low-power mode
 .include $ROOT/ip/zinlo.spice
-.include $ROOT/ip/core.spice
 
 * SUPPLY AND REFERENCE
 vsup vin 0 pwl(0 0 10u {vdd})

@@ -1,6 +1,5 @@
 ZINLO whole regulator, start-up, load steps and mode changes
 .include $ROOT/ip/zinlo.spice
-.include $ROOT/ip/core.spice
 
 * SUPPLY AND REFERENCE
 vsup vin 0 pwl(0 0 10u {vdd})

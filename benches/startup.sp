@@ -1,6 +1,5 @@
 ZINLO start-up from a dead supply, 1 us and 100 us ramps, both modes
 .include $ROOT/ip/zinlo.spice
-.include $ROOT/ip/core.spice
 .param ramp=1e-6 lowpower=0
 
 * SUPPLY AND REFERENCE

@@ -1,6 +1,5 @@
 ZINLO static output error, load stepped from 0 to 20 mA, fast mode
 .include $ROOT/ip/zinlo.spice
-.include $ROOT/ip/core.spice
 
 * SUPPLY AND REFERENCE
 vsup vin 0 pwl(0 0 10u {vdd})
