@@ -54,7 +54,7 @@ build/layout/zinlo_core.gds: build/layout/devices.done layout/core.py $(NETLISTS
 picture: doc/core_layout.png
 
 doc/core_layout.png: build/layout/zinlo_core.gds layout/picture.py
-	$(PYTHON_EXE) layout/picture.py $< $@ 1200 500
+	$(PYTHON_EXE) layout/picture.py $< $@ 1200 800
 
 clean:
 	rm -rf build

@@ -12,32 +12,50 @@ SIZES = {
     "xs1/xmin1": ("nfet_01v8_lvt", 10, 2, 1, 2),
     "xs1/xmin2": ("nfet_01v8_lvt", 10, 2, 1, 2),
     "xs1/xmtail": ("nfet_01v8", 2, 4, 4, 1),
-    "xs1/xmfs1": ("pfet_01v8", 4, 2, 8, 1),
-    "xs1/xmfs2": ("pfet_01v8", 4, 2, 8, 1),
+    "xs1/xmfs1": ("pfet_01v8", 4, 2, 6, 1),
+    "xs1/xmfs2": ("pfet_01v8", 4, 2, 6, 1),
     "xs1/xmcout": ("pfet_01v8", 4, 1, 6, 1),
     "xs1/xmcmir": ("pfet_01v8", 4, 1, 6, 1),
     "xs1/xmncm": ("nfet_01v8", 2, 1, 6, 1),
     "xs1/xmnco": ("nfet_01v8", 2, 1, 6, 1),
     "xs1/xmnbm": ("nfet_01v8", 2, 4, 6, 1),
     "xs1/xmnbo": ("nfet_01v8", 2, 4, 6, 1),
-    "xs2/xmi": ("nfet_01v8", 4, 1, 1, 1),
+    "xs2/xmi": ("nfet_01v8", 4, 0.5, 1, 1),
     "xs2/xmpd": ("pfet_01v8", 8, 1, 1, 2),
     "xs2/xmpo": ("pfet_01v8", 8, 1, 1, 2),
     "xs2/xmff1": ("nfet_01v8", 2, 4, 2, 1),
     "xs2/xmff1c": ("nfet_01v8", 2, 1, 2, 1),
+    "xs2/xinvn": ("nfet_01v8", 0.42, 0.15, 1, 1),
+    "xs2/xinvp": ("pfet_01v8", 1, 0.15, 1, 1),
     "xs2/xmbs": ("nfet_01v8", 0.5, 4, 1, 1),
+    "xs2/xmbslp": ("nfet_01v8", 0.5, 4, 7, 1),
+    "xs2/xswbs": ("nfet_01v8", 1, 0.15, 1, 1),
     "xs2/xmbr": ("pfet_01v8", 10, 0.5, 1, 2),
-    "xs2/xmr1": ("nfet_01v8", 0.42, 10, 1, 1),
-    "xs2/xmr2": ("nfet_01v8", 0.42, 10, 1, 1),
-    "xs2/xmr3": ("nfet_01v8", 0.42, 10, 1, 1),
-    "xs2/xmr4": ("nfet_01v8", 0.42, 10, 1, 1),
+    **{f"xs2/xmr{n}": ("nfet_01v8_lvt", 0.42, 10, 1, 1) for n in range(1, 5)},
+    "xs2/xswgb": ("nfet_01v8_lvt", 0.42, 0.5, 1, 1),
+    "xs2/xcb": ("cap_mim_m3_1", 15, 15, 1, 1),  # bottom plate on vout
     "xs2/xmpb": ("pfet_01v8", 7.5, 0.5, 1, 2),
     "xs2/xmnd": ("nfet_01v8", 1, 0.5, 1, 1),
-    "xs2/xmboost": ("nfet_01v8", 1, 0.5, 8, 1),
-    "xs2/xcb": ("cap_mim_m3_1", 15, 15, 1, 1),  # bottom plate on vout
-    "xcm1a": ("cap_mim_m3_1", 22, 22, 1, 1),  # bottom plate on vout
+    "xs2/xmboost": ("nfet_01v8", 1, 0.5, 2, 1),
+    "xs2/xmboostf": ("nfet_01v8", 1, 0.5, 14, 1),
+    "xs2/xswboost": ("nfet_01v8", 4, 0.15, 1, 1),
+    "xs2/xmus": ("pfet_01v8", 0.5, 2, 1, 1),
+    "xs2/xmuslp": ("pfet_01v8", 0.5, 2, 7, 1),
+    "xs2/xswus": ("pfet_01v8", 1, 0.15, 1, 1),
+    "xs2/xmur": ("nfet_01v8", 4, 0.5, 1, 1),
+    **{f"xs2/xmq{n}": ("nfet_01v8_lvt", 0.42, 10, 1, 1) for n in range(1, 7)},
+    "xs2/xswgu": ("nfet_01v8_lvt", 0.42, 0.5, 1, 1),
+    "xs2/xcu": ("cap_mim_m3_1", 15, 15, 1, 1),  # bottom plate on vout
+    "xs2/xmnu": ("nfet_01v8", 0.75, 0.5, 1, 1),
+    "xs2/xmpud": ("pfet_01v8", 2, 0.5, 1, 1),
+    "xs2/xmpu": ("pfet_01v8", 2, 0.5, 1, 1),
+    "xs2/xmpuf": ("pfet_01v8", 2, 0.5, 15, 1),
+    "xs2/xswpu": ("pfet_01v8", 8, 0.15, 1, 1),
+    "xcm1a": ("cap_mim_m3_1", 30, 30, 1, 1),  # bottom plate on vout
     "xcm1b": ("cap_mim_m3_1", 44, 44, 1, 2),  # bottom plate on vout
     "xcm2": ("cap_mim_m3_1", 36, 36, 1, 2),  # bottom plate on pg, which takes its substrate load better than fb2
+    "xcmp": ("cap_mim_m3_1", 32, 32, 1, 2),  # bottom plate on vout
+    "xrzp": ("res_high_po", 1.41, 2, 1, 1),
     **{f"xdiv/{name}": ("res_high_po", 1.41, 86, 1, 1) for name in
        "xru1 xru2 xru3 xru4 xrl1 xrl2 xrl3 xrl4 xrl5 xrl6 xrl7 xrl8 xrd1 xrd2".split()},
 }
@@ -47,7 +65,8 @@ PORTS = "vin vss vref fb fbi vout n1 pg ffon nb nc pb pc".split()
 # PLACEMENT
 # A row is a pattern of fingers, one letter each, read left to right: d is a
 # dummy and | breaks the diffusion. A letter that names a list takes its next
-# device at each use. Rows of a group stack upwards inside one guard ring.
+# device at each use. A dummy alone in its diffusion takes the size of the
+# row's first device. Rows of a group stack upwards inside one guard ring.
 DIVIDER = [("n", [("drurrurrurrurd", {"r": [f"xdiv/xrl{n}" for n in range(1, 9)], "u": [f"xdiv/xru{n}" for n in range(1, 5)],
                                         "d": ["xdiv/xrd1", "xdiv/xrd2"]})])]
 STAGE1 = [
@@ -57,19 +76,29 @@ STAGE1 = [
            ("dTTTTd", {"T": "xs1/xmtail"})]),
     ("n", [("d|AB|d", {"A": "xs1/xmin1", "B": "xs1/xmin2"}),
            ("d|BA|d", {"A": "xs1/xmin1", "B": "xs1/xmin2"})]),
-    ("p", [("dAABBAABBBBAABBAAd", {"A": "xs1/xmfs1", "B": "xs1/xmfs2"}),
+    ("p", [("dA|BB|AA|BB|AA|BB|Ad", {"A": "xs1/xmfs1", "B": "xs1/xmfs2"}),
            ("d|A|BB|AA|BB|AA|BB|A|d", {"A": "xs1/xmcout", "B": "xs1/xmcmir"})]),
 ]
+# Each booster keeps its own rings, the pull-down one above stage 2 and the pull-up one in a column of its own.
 STAGE2 = [
-    ("n", [("dI|FF|CC", {"I": "xs2/xmi", "F": "xs2/xmff1", "C": "xs2/xmff1c"})]),
-    ("n", [("1234", {"1": "xs2/xmr1", "2": "xs2/xmr2", "3": "xs2/xmr3", "4": "xs2/xmr4"}),
-           ("S|dBBBB|N|BBBBd", {"S": "xs2/xmbs", "N": "xs2/xmnd", "B": "xs2/xmboost"})]),
+    ("n", [("dI|FF|CC|V", {"I": "xs2/xmi", "F": "xs2/xmff1", "C": "xs2/xmff1c", "V": "xs2/xinvn"}),
+           ("Z", {"Z": "xrzp"})]),
+    ("p", [("d|ABBA|d|V", {"A": "xs2/xmpd", "B": "xs2/xmpo", "V": "xs2/xinvp"})]),
     ("p", [("dRR|PPd", {"R": "xs2/xmbr", "P": "xs2/xmpb"})]),
-    ("p", [("d|ABBA|d", {"A": "xs2/xmpd", "B": "xs2/xmpo"})]),
+    ("n", [("dBFFFFFFF|N|FFFFFFFBd|W", {"B": "xs2/xmboost", "F": "xs2/xmboostf", "N": "xs2/xmnd", "W": "xs2/xswboost"}),
+           ("dSLLLLLLL|W", {"S": "xs2/xmbs", "L": "xs2/xmbslp", "W": "xs2/xswbs"}),
+           ("1234|G", {"1": "xs2/xmr1", "2": "xs2/xmr2", "3": "xs2/xmr3", "4": "xs2/xmr4", "G": "xs2/xswgb"})]),
 ]
-COLUMNS = [DIVIDER, STAGE1, STAGE2]
+PULL_UP = [
+    ("p", [("dBFFFFFFF|N|FFFFFFFF|W", {"B": "xs2/xmpu", "F": "xs2/xmpuf", "N": "xs2/xmpud", "W": "xs2/xswpu"}),
+           ("dSLLLLLLL|W", {"S": "xs2/xmus", "L": "xs2/xmuslp", "W": "xs2/xswus"})]),
+    ("n", [("dU|N", {"U": "xs2/xmur", "N": "xs2/xmnu"}),
+           ("123|G", {**{str(n): f"xs2/xmq{n}" for n in range(1, 4)}, "G": "xs2/xswgu"}),
+           ("456", {str(n): f"xs2/xmq{n}" for n in range(4, 7)})]),
+]
+COLUMNS = [DIVIDER, STAGE1, STAGE2, PULL_UP]
 # MIM stacks above a column, by its index, or in the column of MIMs on the right, bottom to top
-MIM_STACKS = [("xcm2", 2), ("xcm1b", "right"), ("xcm1a", "right"), ("xs2/xcb", "right")]
+MIM_STACKS = [("xcm1a", 0), ("xcm1b", 1), ("xcm2", 2), ("xs2/xcb", 3), ("xs2/xcu", 3), ("xcmp", 3)]
 
 # GEOMETRY
 GRID = 5  # nm
@@ -166,7 +195,7 @@ def check_sizes(devices):
 
 # DEVICE CELLS
 def device_cell(name):
-    """The generated cell and its parameters for one finger segment or unit of a device."""
+    """The generated cell of one resistor unit or one MIM unit, with its generator and parameters."""
     model, w, l, m, split = SIZES[name]
     if model.startswith("res_high_po"):
         return f"res_w{name_of(w)}_l{name_of(l)}", f"sky130_fd_pr__res_high_po_{name_of(w)}", {"l": l, "guard": 0}
@@ -206,7 +235,7 @@ def build_row(devices, pattern, legend, kind, counts):
     """Segments of a row from its pattern, each finger turned to share its left strip with its neighbour."""
     rail = RAIL[kind]
     queues = {letter: list(names) for letter, names in legend.items() if isinstance(names, list)}
-    pieces = [piece for piece in pattern.split("|")]
+    pieces = pattern.split("|")
     segments, above, below = [], set(), set()
     for piece in pieces:
         fingers = []
@@ -236,7 +265,7 @@ def build_row(devices, pattern, legend, kind, counts):
             continue
         for first in (0, 1):
             strips, gates, ok = [], [], True
-            for index, name in enumerate(fingers):
+            for name in fingers:
                 if name is None:
                     left = strips[-1] if strips else rail
                     if left != rail:
@@ -581,22 +610,15 @@ def draw(devices):
     core.lonely = {net for net, count in ends.items() if count == 1 and net not in shared | {net for _, net in fields}}
 
     # COLUMNS AND THEIR SPINES
-    x, top, boxes = 0, 0, []
+    x, boxes = 0, []
     for index, groups in enumerate(columns):
         right, height = core.draw_column(index, groups, x, 0)
-        boxes.append((x, right, height))
-        top = max(top, height)
-        x = core.field(index, shared | forced.get(index, set()), right, forced.get(index, set()))
-        x += COLUMN_GAP
-
-    # PORTS WITH NO DEVICE
-    # ffon has no device in the core yet, so it is a labelled stub in the last field.
-    for net in PORTS:
-        if net not in where:
-            core.spines[last, net] = [x - COLUMN_GAP + SPINE_PITCH, top / 2, top / 2]
-            x += SPINE_PITCH
+        field_right = core.field(index, shared | forced.get(index, set()), right, forced.get(index, set()))
+        boxes.append((x, field_right, height))
+        x = field_right + COLUMN_GAP
 
     # MIM STACKS AND STRAPS
+    # A stack above a column may reach over the column's field where no spine runs.
     used, keep_out, heights = [], [], {}
     right_x = x + COLUMN_GAP
     for name, place in MIM_STACKS:
@@ -607,7 +629,7 @@ def draw(devices):
             x_stack, y_stack = left, heights.get(place, height + GROUP_GAP)
             width, _ = core.mim_size(name)
             if x_stack + width > right:
-                sys.exit(f"layout/core.py: {name} is wider than column {place}")
+                sys.exit(f"layout/core.py: {name} is wider than column {place} and its field")
         spines = {net: core.spines[fields[name, net], net][0] for net in devices[name][1][:2]}
         straps, stack_top = core.mim_stack(name, x_stack, y_stack, spines)
         heights[place] = stack_top + 1000
@@ -633,6 +655,12 @@ def draw(devices):
         core.strap(net, y, x_from, x_to, found)
         used.append(y)
         y += STRAP_PITCH
+
+    # A spine under a MIM would short to its bottom plate.
+    for (column, net), (x, low, high) in core.spines.items():
+        spine = db.Box(snap(x - SPINE_WIDTH / 2), snap(low - 500), snap(x + SPINE_WIDTH / 2), snap(high + 500))
+        if any(spine.overlaps(box.enlarged(500, 500)) for box in keep_out):
+            sys.exit(f"layout/core.py: the spine of {net} right of column {column} runs under a MIM; move a MIM stack")
 
     core.draw_tracks()
     core.draw_spines()
