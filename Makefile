@@ -54,7 +54,7 @@ build/layout/zinlo_core.gds: build/layout/devices.done layout/core.py $(NETLISTS
 picture: doc/core_layout.png
 
 doc/core_layout.png: build/layout/zinlo_core.gds layout/picture.py
-	$(PYTHON_EXE) layout/picture.py $< $@ 1200 500
+	$(PYTHON_EXE) layout/picture.py $< $@ 1200 800
 
 # the passives crossed against the transistors, at both supply ends, outside CI
 CROSSINGS := ff_rchigh_cold ff_rchigh_hot ss_rclow_cold ss_rclow_hot
