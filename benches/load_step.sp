@@ -20,11 +20,11 @@ cload vout 0 100p
 
 xdut vin 0 vref lpm vout zinlo
 
-* A device probe of a renamed device reads zero, and the control section checks every one.
+* The extracted core keeps no device names, so the only device probe is M21 in
+* the schematic pass block. A probe of a renamed device reads nothing, and the
+* control section checks it.
 .save v(vout) v(xdut.pg)
-.save @m.xdut.xcore.xs2.xmboost.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xcore.xs1.xmcout.msky130_fd_pr__pfet_01v8[id]
-.save @m.xdut.xcore.xs1.xmcmir.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xpass.xm21a.msky130_fd_pr__nfet_01v8[id]
 
 .control
 let unsettled = 0
@@ -33,9 +33,7 @@ let undershoot_mv = 0
 let overshoot_mv = 0
 let pg_slew_fall_v_per_us = 1e9
 let pg_slew_rise_v_per_us = 1e9
-let booster_peak_ua = 1e9
-let branch_out_min_ua = 1e9
-let branch_mir_min_ua = 1e9
+let m21_peak_ua = 1e9
 let settle_up_us = 0
 let settle_down_us = 0
 let up_lost = 0
@@ -54,19 +52,15 @@ foreach wake 0 1
   tran 10n 62u 0 10n uic
 
   * PROBES
-  let booster = @m.xdut.xcore.xs2.xmboost.msky130_fd_pr__nfet_01v8[id]
-  let cascode_out = @m.xdut.xcore.xs1.xmcout.msky130_fd_pr__pfet_01v8[id]
-  let cascode_mir = @m.xdut.xcore.xs1.xmcmir.msky130_fd_pr__pfet_01v8[id]
+  let m21 = @m.xdut.xpass.xm21a.msky130_fd_pr__nfet_01v8[id]
   * A missing vector fails the test inside the if, so readable has to be set by a success.
-  foreach probe booster cascode_out cascode_mir
-    let readable = 0
-    if length($probe) eq length(time)
-      let readable = 1
-    end
-    if readable eq 0
-      echo "Error: no device answers the $probe probe"
-      let unread = unread + 1
-    end
+  let readable = 0
+  if length(m21) eq length(time)
+    let readable = 1
+  end
+  if readable eq 0
+    echo "Error: no device answers the M21 probe"
+    let unread = unread + 1
   end
 
   * SETTLED LEVELS
@@ -146,31 +140,13 @@ foreach wake 0 1
     let pg_slew_rise_v_per_us = slew_rise
   end
 
-  * BOOSTER
-  meas tran booster_peak max booster from=42u to=52u
-  let peak = booster_peak*1e6
-  echo "booster_peak_{$run}_ua = $&peak"
-  if peak lt booster_peak_ua
-    let booster_peak_ua = peak
-  end
-
-  * STAGE-1 CASCODE BRANCHES
-  meas tran out_rest avg cascode_out from=41u to=42u
-  meas tran mir_rest avg cascode_mir from=41u to=42u
-  if out_rest lt 1e-7 or mir_rest lt 1e-7
-    echo "Error: a stage-1 cascode branch carries no current at rest in the $run run"
-  end
-  meas tran out_least min cascode_out from=42u to=62u
-  meas tran mir_least min cascode_mir from=42u to=62u
-  let out_least_ua = out_least*1e6
-  let mir_least_ua = mir_least*1e6
-  echo "branch_out_min_{$run}_ua = $&out_least_ua"
-  echo "branch_mir_min_{$run}_ua = $&mir_least_ua"
-  if out_least_ua lt branch_out_min_ua
-    let branch_out_min_ua = out_least_ua
-  end
-  if mir_least_ua lt branch_mir_min_ua
-    let branch_mir_min_ua = mir_least_ua
+  * M21
+  * peak sink of the always-on part after the falling edge
+  meas tran m21_peak max m21 from=52u to=54u
+  let peak = m21_peak*1e6
+  echo "m21_peak_{$run}_ua = $&peak"
+  if peak lt m21_peak_ua
+    let m21_peak_ua = peak
   end
 
   * SETTLING
@@ -208,14 +184,7 @@ end
 echo "pg_slew_fall_v_per_us = $&pg_slew_fall_v_per_us"
 echo "pg_slew_rise_v_per_us = $&pg_slew_rise_v_per_us"
 if unread eq 0
-  let branch_min_ua = branch_out_min_ua
-  if branch_mir_min_ua lt branch_min_ua
-    let branch_min_ua = branch_mir_min_ua
-  end
-  echo "booster_peak_ua = $&booster_peak_ua"
-  echo "branch_out_min_ua = $&branch_out_min_ua"
-  echo "branch_mir_min_ua = $&branch_mir_min_ua"
-  echo "branch_min_ua = $&branch_min_ua"
+  echo "m21_peak_ua = $&m21_peak_ua"
 end
 if up_lost gt 0
   echo "settle_up_us = nan"

@@ -29,5 +29,4 @@ xmnco n1 nc n1b vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 mult=6 ad=0.58 as=0.58 p
 xmnbm nmb nm vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnbo n1b nm vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* WIRE LOADS
 .ends zinlo_stage1

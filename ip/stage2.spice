@@ -78,5 +78,4 @@ xmpu pg du vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=
 xmpuf pg du supf vin sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=15 mult=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xswpu supf lowpower vin vin sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* WIRE LOADS
 .ends zinlo_stage2
