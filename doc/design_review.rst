@@ -1,10 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before design work against the specification alone. The
-table keeps each finding with its fix and the bench that covers it. Figures
-are from the schematic, ``signoff run signoff/zinlo.toml`` on the first cut,
-worst over the five corners unless a corner is named.
+The plan was reviewed before design work against the specification alone, and
+the first cut was reviewed again after it changed the architecture. A second
+reading of the plan added two cases. The table keeps each finding with its fix
+and the bench that covers it. Figures are from ``signoff run
+signoff/zinlo.toml`` with the core extracted (capacitance only), at the commit
+that last changed this table, worst over the five corners and both supply ends
+unless a corner is named.
 
 .. list-table::
    :header-rows: 1
@@ -17,37 +20,114 @@ worst over the five corners unless a corner is named.
        and Cm2 share one branch, about 5 V/us.
      - serious
      - pg booster in stage 2, sensing vout through Cb, 3 uA idle
-     - load_step: booster_peak_ua 46 to 69 (46 at ff_cold, 69 at ss_hot),
-       pg_slew_v_per_us 4.3 to 6.2, undershoot 265.9 mV at ss_hot (pending)
+     - load_step: pg_slew_fall_v_per_us 4.3 to 6.5, undershoot 232.5 mV at
+       ss_hot, 1.6 V (met). The booster's own current is no longer printed,
+       because the extracted core keeps no device names.
    * - R2. Fold current under the tail opens the active feedback on the
        rising edge.
      - serious
-     - tail 8 uA, fold sources 2 x 16 uA, 12 uA per branch at rest
-     - load_step: branch_min_ua 0.14 (ss_cold) to 1.85 (ff_hot), above zero
+     - tail 8 uA, fold sources 2 x 16 uA, 12 uA per branch at rest (now
+       2 x 12 uA and 8 uA, see R10)
+     - The first cut's load_step printed branch_min_ua 0.14 to 1.85 on the
+       schematic. The probe is gone with the extracted core, and the rows
+       undershoot and overshoot cover the edge.
    * - R3. The loop could not be broken on the drawn core.
      - serious
      - fb and fbi are separate core ports, joined in zinlo.spice
-     - loop_fast and loop_lp break between fb and fbi; extracted core not
-       built yet
+     - loop_fast and loop_lp break between fb and fbi on the extracted core:
+       pm_deg 48.3 (fast) and 54.1 (low-power)
    * - R4. Fast-mode margin fails at no load with 100 pF.
      - serious
      - gm1 from an 8 uA tail, larger Cm1, M21 bleed of about 50 uA
-     - loop_fast: pm_deg 52.0 at ss_cold, no load, 100 pF
+     - loop_fast: pm_deg 48.3 at ff_cold, 1.6 V, output break, 100 uA,
+       100 pF
    * - R5. Low-power margin fails at no load.
      - serious
      - stage 1 at 1/8, M21 part on n1 stays on
-     - loop_lp: pm_deg 53.8 at ss_cold, no load, 100 pF
+     - loop_lp: pm_deg 54.1 at ss_cold, 1.95 V
    * - R6. An inductor break hides the tap pole.
      - moderate
      - double injection between fb and fbi
-     - loop_break at tt: 77.3 deg by double injection, 78.6 deg by inductor,
-       1.3 deg apart at today's 1.1 MHz crossing
+     - loop_break at tt (``signoff sim``, not part of the run): 77.7 deg by
+       double injection, 78.8 deg by inductor, 1.1 deg apart at a 0.73 MHz
+       crossing
    * - R7. Dropout is worst at ss_cold and a short pass device leaks.
      - moderate
      - L 0.18 um, W 800 um
-     - dropout: 238.8 mV at ss_cold with pg_v 0.003 V
+     - dropout: 242.6 mV at ss_cold
    * - R8. Low-power mode at ff_hot has almost no pull-down.
      - moderate
      - M21 part that stays on keeps its gate on n1
-     - startup: settle_us 5.4 at ff_hot; 29.6 at ss_cold in low-power mode
-       (startup pending)
+     - startup: 0.0004 % at worst (met), see also R12
+   * - R9. The break at the divider tap cannot see the loops that close
+       through vout (Cm1b, Cmp, the booster's Cb, M21). At ss_cold, no load,
+       100 pF the first cut had 47.3 deg at the output against 52.0 at fb.
+     - serious
+     - loop_fast and loop_lp also break between the pass block's vout and the
+       core's vout, and pm_deg is the least over both breaks. Cmp moved into
+       the core so that the output break opens its loop too. The sweep runs
+       to 10 GHz, because at 20 mA and no capacitance the output break
+       crosses near 1 GHz.
+     - loop_fast prints pm_fb and pm_out at every point: least 48.3 deg at
+       the output break (ff_cold, 1.6 V, 100 uA, 100 pF). The tap break's
+       least is 64.0 deg in fast mode and 60.5 deg in low-power mode.
+   * - R10. The mismatch figure was sqrt(m) too pessimistic, and the fold
+       sources were sized on it.
+     - serious
+     - mult equal to m on every kit transistor with an m, and fold sources
+       back to bias units (six of w=4 l=2 each, 48 um2 of gate)
+     - static_error_mismatch: 0.75 % at the worst of 30 samples (tt,
+       1.95 V), against 1.42 % on the first cut's larger fold sources
+   * - R11. The pg booster was blind for tens of microseconds after
+       low-power mode ended (619 mV of undershoot at ss_hot).
+     - serious
+     - replica bias that holds its current across the mode change, sense
+       gate held on the replica in low-power mode, lvt triode chain, most
+       output fingers switched off in low-power mode
+     - load_step's wake run, a rising edge 2 us after lpm falls following a
+       power-up in low-power mode: 227.3 mV at worst (met)
+   * - R12. Low-power start-up waited for the pb leg (3.9 % at ss_cold,
+       1.95 V).
+     - serious
+     - every bias leg always drives its eight units, and low-power mode comes
+       in slowly, so start-up runs on fast bias; smaller fold sources
+     - startup at both supply ends: 0.0004 % at worst (met), windows
+       unchanged
+   * - R13. Nothing acted fast on the falling load edge (316 mV of overshoot
+       at ss_hot).
+     - serious
+     - pull-up booster, the mirror image of the pull-down one; Cmp with a
+       series resistor, M21 nearer weak inversion
+     - load_step: overshoot 229.2 mV at ss_hot, 1.6 V (met),
+       pg_slew_rise_v_per_us 4.4 to 5.9, M21 peak 208 to 294 uA. Cm2 stays
+       at 2.6 pF, because less capacitance on pg lost the light-load margin
+       of R9.
+   * - R14. Leaving low-power mode kicked the output by up to 217 mV with no
+       load change.
+     - moderate
+     - the fast copies of the bias legs never float: seven diode units are
+       switched onto each leg for low-power mode, at the diodes' drains
+     - regulate: mode_kick_mv 27.5 to 43.7 (aim below 100)
+   * - R15. The loop is slow for the technique (1.1 MHz, pg at 4 to
+       6 V/us).
+     - moderate
+     - not fixed. The compensation that R9 needs at light load (Cm1a
+       1.8 pF, Cm2 2.6 pF) slowed the loop further.
+     - loop_fast: ugf_mhz 0.57 to 0.92 at 20 mA and 100 pF; load_step:
+       pg slew 4.3 to 6.5 V/us. Still open; no row judges it.
+   * - R16. The undershoot that follows the falling edge, when pg must come
+       back down after the overshoot, was not measured: the rows took
+       undershoot at the rising edge only and overshoot at the falling edge
+       only.
+     - serious
+     - undershoot_mv and overshoot_mv are the largest drop and rise after
+       every edge, read until the next event
+     - load_step: the dip after the falling edge is 0.3 to 1.6 mV, well
+       inside the rising edge's 232.5 mV
+   * - R17. No wake-up time was defined between leaving low-power mode and
+       drawing 20 mA, and no bench stepped the load then.
+     - serious
+     - 2 us from lpm falling to full load, stated in this README, with the
+       boosters of R11
+     - load_step's wake run at every corner and supply: 227.3 mV at worst
+       (limit 250)

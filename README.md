@@ -1,21 +1,22 @@
 # ZINLO
 
-ZINLO is an output-capacitor-less LDO for a power-management chip on SKY130. It regulates 1.2 V at 0 to 20 mA from a 1.6 to 1.95 V rail over -40 to 85 C, and stays stable with 0 to 100 pF on its output. The pin lpm selects a fast mode (low) or a low-power mode (high) that drops the bias to 1/8 and limits the load to 2 mA.
+ZINLO is an output-capacitor-less LDO for a power-management chip on SKY130. It regulates 1.2 V at 0 to 20 mA from a 1.6 to 1.95 V rail over -40 to 85 C, and stays stable with 0 to 100 pF on its output. The pin lpm selects a fast mode (low) or a low-power mode (high) that drops the bias to 1/8 and limits the load to 2 mA. The full 20 mA may be drawn 2 us after lpm falls.
 
-The loop has three stages and uses active-feedback and current-reuse feedforward compensation (AFCFC), after "Output capacitor-less low-dropout regulator using active-feedback and current-reuse feedforward compensation", sections 2 and 3. Every block is hand-written SPICE on the kit's devices, simulated in ngspice.
+The loop has three stages and uses active-feedback and current-reuse feedforward compensation (AFCFC), after "Output capacitor-less low-dropout regulator using active-feedback and current-reuse feedforward compensation", sections 2 and 3. Every block is hand-written SPICE on the kit's devices, simulated in ngspice. The core (both stages, the divider and the compensation capacitors) is drawn by a klayout.db script, and the regulator's runs simulate its extracted netlist.
 
 ```
-                     +--------------- Cm1b (direct) ---------------+
-                     |  +------------ Cm1a via gmfb1 --------------+
-                     |  |      +------ Cm2 via gmfb2 ----+         |
-  vref ---+          v  v      v                         |         |
-          | stage 1: folded cascode      n1  stage 2      pg  pass  |  vout
+                     +--------------- Cm1b (direct) -----------------+
+                     |  +------------ Cm1a via gmfb1 ----------------+
+                     |  |      +------ Cm2 via gmfb2 ----+           |
+  vref ---+          v  v      v                         |  Cmp+Rz   |
+          | stage 1: folded cascode      n1  stage 2      pg ---+     |  vout
   fbi ----+ lvt pair, cascode mirror ----+--> (+gain) ---+--> pfet -+--> load
-  ^                              nm -----|--> gmff1      |   Cmp    |  0-100 pF
-  |                                      |   pg booster <-----------+
+  ^                              nm -----|--> gmff1      |          |  0-100 pF
+  |                                      |   pull-down and pull-up  |
+  |                                      |   boosters on pg <-------+
   |                                      +--> gmff2 (M21, n1 to vout)
   fb <-------------------- divider, res_high_po, 2/3 ----------------+
-  bias: constant-gm core with start-up, switched 8:1 legs, mode inverters (ffon)
+  bias: constant-gm core with start-up, 8:1 legs always driven, mode inverters (ffon)
 ```
 
 ## Blocks
@@ -23,63 +24,85 @@ The loop has three stages and uses active-feedback and current-reuse feedforward
 | subcircuit | file | ports | contents |
 |---|---|---|---|
 | zinlo | ip/zinlo.spice | vin vss vref lpm vout | top level, joins fb to fbi |
-| zinlo_bias | ip/bias.spice | vin vss lpm nb nc pb pc ffon | beta multiplier on res_high_po, start-up, 8:1 switched legs, cascode bias, mode inverters |
-| zinlo_stage1 | ip/stage1.spice | vin vss vref fbi n1 fb1 fb2 nm nb nc pb pc | folded cascode, nfet_01v8_lvt pair, tail 8 uA, fold sources 2 x 16 uA |
-| zinlo_stage2 | ip/stage2.spice | vin vss n1 nm pg vout nb nc pb pc | positive-gain stage, gmff1 on nm, pg booster |
+| zinlo_bias | ip/bias.spice | vin vss lpm nb nc pb pc ffon | beta multiplier on res_high_po, start-up, legs of eight units with seven diode units switched in for low-power mode, mode inverters |
+| zinlo_stage1 | ip/stage1.spice | vin vss vref fbi n1 fb1 fb2 nm nb nc pb pc | folded cascode, nfet_01v8_lvt pair, tail 8 uA, fold sources 2 x 12 uA |
+| zinlo_stage2 | ip/stage2.spice | vin vss n1 nm pg vout nb nc pb pc ffon | positive-gain stage, gmff1 on nm, pull-down and pull-up boosters on pg |
 | zinlo_divider | ip/divider.spice | vout fb vss | 12 res_high_po units of 20 kOhm, 4 over 8, dummies at both ends |
-| zinlo_core | ip/core.spice | vin vss vref fb fbi vout n1 pg ffon nb nc pb pc | stage 1, stage 2, divider, Cm1a, Cm1b, Cm2 |
-| zinlo_pass | ip/pass.spice | vin vss pg n1 vout ffon | pfet_01v8 pass device 800/0.18 um, Cmp, M21 in two parts, gate-route wire load |
+| zinlo_core | ip/core.spice | vin vss vref fb fbi vout n1 pg ffon nb nc pb pc | stage 1, stage 2, divider, Cm1a, Cm1b, Cm2, Cmp with its series resistor: the drawn cell |
+| zinlo_pass | ip/pass.spice | vin vss pg n1 vout ffon | pfet_01v8 pass device 800/0.18 um, M21 in two parts, gate-route wire load |
+
+The drawn core is 209.8 x 136.6 um (28662 um2) with 5606 um2 of MIM and 1731 fF of extracted wiring capacitance. `doc/core_layout.png` shows it. The pass device and its gate route stay schematic with an estimated wire load.
 
 ## Results
 
-Every figure below is from the schematic, from `signoff run signoff/zinlo.toml` on this commit (the first cut), at the corners of the lock: tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V), ff_cold and ff_hot (1.95 V). No layout is drawn yet, so no figure is extracted, and the rows that the specification judges extracted are so far met or missed on the schematic only.
+The figures come from `signoff run signoff/zinlo.toml` at the commit that last changed this table, with the core extracted (capacitance only) and the bias block and pass block from their schematics. The corners are those of the lock: tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, res and cap high), ff_cold and ff_hot (1.95 V, res and cap low). The rows that move with the supply also run at 1.6 and 1.95 V at every corner.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| undershoot | at most 250 mV | 265.9 mV | ss_hot | pending (156 mV at ff_cold, 219 mV at tt) |
-| overshoot | at most 250 mV | 316.1 mV | ss_hot | pending (248 mV at ss_cold) |
-| pm_fast | at least 45 deg | 52.0 deg | ss_cold, no load, 100 pF | met (schematic) |
-| pm_lp | at least 45 deg | 53.8 deg | ss_cold, no load, 100 pF | met (schematic) |
-| iq_fast | at most 120 uA | 110.2 uA | tt | met (schematic) |
-| iq_lp | at most 30 uA | 17.0 uA | tt | met (schematic) |
-| dropout | at most 300 mV | 238.8 mV | ss_cold | met (schematic) |
-| psr | at least 40 dB | 51.2 dB | ss_hot, 1.6 V | met (schematic) |
-| static_error | at most 2 % | 0.005 % | ss_hot, 1.6 V | met (schematic) |
-| static_error_mismatch | at most 2 % | 1.42 % | tt, 1.95 V, sample 17 | met (schematic) |
-| function_tt | at most 2 % | 0.016 % | tt | met (schematic) |
-| function | at most 2 % | 0.052 % | ss_hot | met (schematic) |
-| startup | at most 2 % | 2.14 % | ss_cold, low-power mode, 1 us ramp | pending |
+| undershoot | at most 250 mV | 232.5 mV | ss_hot, 1.6 V | met (extracted) |
+| overshoot | at most 250 mV | 229.2 mV | ss_hot, 1.6 V | met (extracted) |
+| pm_fast | at least 45 deg | 48.3 deg | ff_cold, 1.6 V, output break, 100 uA, 100 pF | met (extracted) |
+| pm_lp | at least 45 deg | 54.1 deg | ss_cold, 1.95 V | met (extracted) |
+| iq_fast | at most 120 uA | 108.8 uA | tt | met (core extracted) |
+| iq_lp | at most 30 uA | 28.2 uA | tt | met (core extracted) |
+| dropout | at most 300 mV | 242.6 mV | ss_cold | met (core extracted) |
+| psr | at least 40 dB | 48.0 dB | ss_hot, 1.6 V | met (core extracted) |
+| static_error | at most 2 % | 0.002 % | ss_hot, 1.6 V | met (core extracted) |
+| static_error_mismatch | at most 2 % | 0.75 % | tt, 1.95 V, sample 4 | met (core extracted) |
+| function_tt | at most 2 % | 0.004 % | tt | met (core extracted) |
+| function | at most 2 % | 0.019 % | ss_hot, 1.6 V | met (core extracted) |
+| startup | at most 2 % | 0.0004 % | ff_cold, 1.6 V | met (core extracted) |
 | model_ugf | at most 20 % | not measured | | pending, no model yet |
-| undershoot_150 (stretch) | at most 150 mV | 265.9 mV | ss_hot | missed, gates nothing |
-| noise (stretch) | at most 100 uV | 65.8 uV | ss_hot | met (schematic) |
+| undershoot_150 (stretch) | at most 150 mV | 232.5 mV | ss_hot, 1.6 V | missed, gates nothing |
+| noise (stretch) | at most 100 uV | 59.3 uV | ss_hot | met (core extracted) |
 
-The unity-gain frequency at 20 mA and 100 pF is 1.09 MHz at tt in fast mode. The load step prints the figures of the design review on the same run: the pg slew is 4.3 to 6.2 V/us, the booster peaks at 46 to 69 uA (46 uA at ff_cold), and the least current of the stage-1 cascode branches stays positive (0.14 uA at ss_cold). Each unmet row is in `signoff/pending` with its figure.
+On the schematic core the same run gave 211.7 mV of undershoot, 222.5 mV of overshoot and 49.6 degrees of fast-mode margin, so extraction costs about 20 mV and 1 degree. The same run also prints these figures, which no row judges:
+
+| figure | range over corners and supplies |
+|---|---|
+| loop crossover at 20 mA and 100 pF, fast mode (ugf_mhz) | 0.57 to 0.92 MHz |
+| loop crossover at 2 mA and 100 pF, low-power mode | 0.16 to 0.27 MHz |
+| pg slew on the rising load edge / falling load edge | 4.3 to 6.5 / 4.4 to 5.9 V/us |
+| undershoot 2 us after low-power mode ends | 137.8 to 227.3 mV |
+| peak output deviation at a mode change (mode_kick_mv) | 27.5 to 43.7 mV |
+| settling within 1 % after a load edge | 0.39 to 0.73 us |
+| peak M21 current after the falling edge | 208 to 294 uA |
+
+`signoff run signoff/zinlo_core.toml` judges the drawn core alone. Magic DRC and the kit's KLayout deck are clean, netgen LVS matches 69 devices and 13 ports, and the open-loop gain from fbi to pg is 108.3 dB at its worst corner (ff_hot, limit 90 dB). `doc/crossings.md` has the runs with the passives crossed against the transistors.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make` | the whole regulator at typical (bench regulate), with its results |
-| `make test` | reads every configuration, runs `signoff run` on each one in `signoff/`, then the Python tests |
+| `make layout` | generates the device cells with Magic and draws `build/layout/zinlo_core.gds` |
+| `make picture` | renders `doc/core_layout.png` from the drawn core |
+| `make test` | reads every configuration, draws the core, runs `signoff run` on each configuration in `signoff/`, then the Python tests |
 | `make corners` | every bench at every corner, one at a time, for the record |
+| `make crossings` | the benches at the crossings of passives against transistors, outside CI |
 | `bash .ci/run` | installs the Python packages and runs `make test`, as CI does |
 
-The project needs `signoff`, the sign-off command installed on these machines, besides ngspice and the SKY130 kit under `$PDK_ROOT`. It judges what the project built. Only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Python packages come from `requirements.txt` (numpy, scipy, matplotlib, pytest). There is no Python measurement code yet, so `make test` runs no pytest.
+The project needs `signoff`, the sign-off command installed on these machines, besides ngspice, Magic, netgen, KLayout's Python module and the SKY130 kit under `$PDK_ROOT`. It judges what the project built. Only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Python packages come from `requirements.txt` (numpy, scipy, matplotlib, pytest). There is no Python measurement code yet, so `make test` runs no pytest.
+
+Two planted faults check the checks. A patch to `layout/core.py` wires the cross-quad's diagonal halves to the wrong gates, and lvs must catch it. A patch to `ip/pass.spice` takes M21's always-on part from the fast-mode switch node, and the pm_lp row must catch it. The fault that moves a figure of the model comes with the model.
 
 ## Changes to the plan
 
-The plan's blocks, ports and budgets are kept, with these changes, each found by simulation and kept in `doc/failures.md`.
+The plan's blocks and budgets are kept, with these changes, each found by simulation and kept in `doc/failures.md`.
 
-- Cm1 is split. Cm1a (about 1 pF) goes from vout to fb1 through gmfb1, as the plan has it, and Cm1b (about 3.9 pF) goes from vout straight onto n1. With the whole of Cm1 on fb1, the inner loop formed by stage 2, the pass device and Cm1 back into n1 was unstable from 0.5 mA up, because the current buffer turns resistive above gmfb1/Cm1 (7 MHz), below that loop's crossover of 20 to 100 MHz. The loop broken at fb hid it (80 degrees of margin while the regulator oscillated). Cm2 with gmfb2, gmff1 and gmff2 are unchanged, so the loop stays AFCFC.
-- Cm2 is 2.6 pF, not 1 pF, so that the inner loop keeps its margin.
-- A 2 pF Miller capacitor Cmp sits between pg and vout in the pass block. It damps the loop that the booster closes through pg and vout, which rang at about 50 MHz.
-- The pass device is 800 um wide, not 1200 um. It still gives 24 mA at ss_cold with pg at 0.1 V and 225 mV across it, with less gate capacitance for the booster to slew.
-- The fold sources are 5 times the unit area, because their current matching set most of the input offset (0.82 % sigma at the output with unit-sized sources).
-- M21 is 7 stage-2 input devices in fast mode (about 50 uA) and 5 in low-power mode, within the quiescent budget.
-- The MIM total is about 5000 um2 with Cb and Cmp, against the plan's 1300 to 2500 um2.
+- Cm1 is split. Cm1a (1.8 pF) goes from vout to fb1 through gmfb1, and Cm1b (3.9 pF) goes from vout straight onto n1. With the whole of Cm1 on fb1, the inner loop through stage 2, the pass device and Cm1 was unstable from 0.5 mA up. Cm2 with gmfb2, gmff1 and gmff2 are unchanged, so the loop stays AFCFC.
+- Cm2 is 2.6 pF, not 1 pF. Smaller values lose the light-load margin at the output break.
+- A 2 pF Miller capacitor Cmp with about 1 kOhm in series sits between pg and vout. It belongs to the core, not the pass block, so the loop break at the output also opens the local loop that Cmp closes around the pass device.
+- The pg booster has a mirror image that pulls pg up on the falling load edge. Both boosters take a replica bias that does not move with the mode, hold their sense gates on the replica in low-power mode and switch most of their output fingers off there, so they are ready the moment low-power mode ends.
+- The stage-2 input device and M21 are at l=0.5 um, nearer weak inversion, for more gmff2 from the same bleed. M21 is six copies always on and one more in fast mode.
+- The fold sources are six bias units each (12 uA). With the kit's mismatch read correctly (mult equal to m on every kit transistor), larger ones bought no offset worth their capacitance on fb1 and fb2.
+- Every bias leg always carries its eight units. Low-power mode switches seven diode units onto each leg, slowly, so mode changes do not kick the output and low-power start-up runs on fast bias.
+- The pass device is 800 um wide, not 1200 um.
+- The MIM total is 5606 um2, against the plan's 1300 to 2500 um2, and the loop crosses at 0.6 to 0.9 MHz, not 2 to 5 MHz. Both follow from the larger compensation that the output break needs at light load.
 
 ## Documents
 
-- `doc/design_review.rst`: the findings of the design review with the bench and figure that cover each.
+- `doc/design_review.rst`: the findings of the design reviews with the bench and figure that cover each.
 - `doc/failures.md`: design failures met on the way, with cause and fix.
+- `doc/crossings.md`: the runs at the crossings of passives against transistors.
 - `doc/attempts/`: recorded attempts at rows that stay unmet.

@@ -10,7 +10,9 @@ The pg booster senses vout and pulls pg through a mirror, so with the pass devic
 
 ## Offset from the fold sources
 
-With unit-sized fold sources (w=4 l=2, 8 each) the mismatch samples gave 0.82 % sigma at the output and 2.88 % at the worst of 30. Enlarging one group at a time showed the fold sources as nearly the whole of it. Fix: fold sources of w=10 l=4, 8 each. The worst of 30 is now 1.42 %.
+With unit-sized fold sources (w=4 l=2, 8 each) the mismatch samples gave 0.82 % sigma at the output and 2.88 % at the worst of 30. Enlarging one group at a time showed the fold sources as nearly the whole of it. Fix then: fold sources of w=10 l=4, 8 each, and the worst of 30 fell to 1.42 %.
+
+That figure was wrong. Multi-finger devices carried m= without mult=, and the kit scales its mismatch by 1/sqrt(l*w*mult), so each m=8 device drew one finger's sigma for all eight. Fix: mult equal to m on every kit transistor that has an m. The fold sources went back to bias units (now six of w=4 l=2), and the worst of 30 is 0.75 % on the extracted core.
 
 ## Fold current lost with longer fold sources
 
@@ -19,6 +21,34 @@ Fold sources of w=8 l=4 on the unit's gate voltage gave 12.6 uA instead of 16 uA
 ## Quiescent current over the budget
 
 M21 at 10 copies of the stage-2 input device drew about 70 uA and the quiescent current reached 131 uA. Fix: 5 copies always on and 2 switched by ffon, 110 uA at tt.
+
+## A loop that neither break could see
+
+Cmp sat in the pass block, so the loop it closes around the pass device stayed whole at both loop breaks. With 8 kOhm in series with Cmp, the regulator oscillated at 20 mA and 1.95 V at ss_hot and ss_cold, while both breaks showed more than 50 degrees. Fix: Cmp and its resistor moved into the core, between the core's pg and vout ports, so the output break opens that loop. The output break then showed 32 degrees with 6 kOhm, and the resistor came down to about 1 kOhm (49.6 degrees).
+
+## Output break sweep ended below its crossing
+
+With Cmp in the core, the output break at 20 mA and no load capacitance crosses unity near 1 GHz, where the sweep ended, and the bench reported no crossing. Fix: both loop benches sweep to 10 GHz. That crossing has 75 to 110 degrees of margin.
+
+## Booster sense gate off its replica
+
+The triode chain that ties the booster's sense gate gb to its replica gbr is nfets with their gates on vin. Their sources sit near 0.85 V, so body effect left them in weak inversion at ss_hot, and gb rested 87 mV above gbr 30 us after power-up. The booster then idled at a few percent of its design current and the undershoot reached 342 mV. Fix: the chain is nfet_01v8_lvt. gb rests within 0.2 mV of gbr.
+
+## Booster replica moved with the mode
+
+The first fix for R11 switched seven extra replica units in for low-power mode through a pfet with its gate on ffon. At ss_hot its source sits near 0.9 V, so it barely conducted, and gbr still moved 90 mV between the modes. Fix: the switch is an nfet in the sources of the extra units, gated by the inverse of ffon. gbr now holds across the change.
+
+## Pull-up booster held the output at 0.6 V
+
+The first pull-up booster had a pfet triode chain with its gates at 0 V. Its channel sat near 0.55 V, in weak inversion, so gu floated above its replica and the pull-up idled high. pg could not come down, and at ss_cold and 1.6 V the output crept up from 0.6 V for 40 us. Fix: an nfet_01v8_lvt chain with its gates on vin, and the pull-up idle cut to a quarter of the pull-down idle.
+
+## Booster idle starved M21
+
+The stage-2 current, and with it M21's bleed, is whatever the pull-down idle on pg leaves over after the pull-up idle. With both boosters idling at 0.4 uA a finger and only one finger of each on in low-power mode, M21 fell from 5.3 to 1.4 uA there and pm_lp fell to 22 degrees at no load. Fix: two pull-down fingers stay on in low-power mode, and the pull-up sense device is a quarter of the pull-down one.
+
+## Device probes on the extracted core
+
+load_step read the booster's and the stage-1 cascodes' currents by device name. The extracted core keeps no device names, so every run of the regulator with the drawn core reported a missing probe and withheld undershoot and overshoot. Fix: the bench probes only M21, which stays in the schematic pass block.
 
 ## Bias block
 
