@@ -22,8 +22,7 @@ xpass vin 0 pg n1 vout ffon zinlo_pass
 vinject_fb fbi fb dc 0 ac 0
 iinject_fb 0 fbi dc 0 ac 0
 * The output break cuts every loop that returns to the core through vout, by Cm1a, Cm1b,
-* the booster's coupling capacitor or the divider. Cmp and M21 sit inside the pass block,
-* so the loop that Cmp closes around the pass device stays closed.
+* Cmp, the boosters' coupling capacitors or the divider. Cmp sits in the core for this.
 vinject_out vsense vout dc 0 ac 0
 iinject_out 0 vsense dc 0 ac 0
 
@@ -73,6 +72,8 @@ repeat 3
       alter @vinject_out[acmag] = 0
       alter @iinject_out[acmag] = 0
       alter @vinject_{$breakname}[acmag] = 1
+      * The sweep runs to 10 GHz, because with no load capacitance the local loop of Cmp
+      * and the pass device crosses near 1 GHz at the output break.
       ac dec 40 1 10g
       let voltagegain = -v($returnnode)/v($forwardnode)
       set voltageplot = $curplot
