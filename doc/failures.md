@@ -2,7 +2,7 @@
 
 ## Inner loop unstable with Cm1 on the fold node
 
-The first cut had all of Cm1 (3.5 pF) from vout to fb1. The regulator oscillated at 19 MHz from 0.5 mA up, at every load capacitance, while the loop broken at fb showed 76 to 84 degrees of margin. The return ratio at n1, with the main loop opened, crossed unity at 25 to 110 MHz with 160 to 260 degrees of lag. Above gmfb1/Cm1 (7 MHz) the fold node follows vout, so the Cm1 path becomes a plain transconductance into n1 and the inner loop through stage 2 and the pass device gains one integrator too many. Fix: Cm1 split into Cm1a (1 pF) on fb1 and Cm1b (3.9 pF) straight onto n1, and Cm2 raised to 2.6 pF. A fixed-load transient kick now decays at every load and capacitance.
+The first cut had all of Cm1 (3.5 pF) from vout to fb1. The regulator oscillated at 19 MHz from 0.5 mA up, at every load capacitance, while the loop broken at fb showed 76 to 84 degrees of margin. The return ratio at n1, with the main loop opened, crossed unity at 25 to 110 MHz with 160 to 260 degrees of lag. Above gmfb1/Cm1 (7 MHz) the fold node follows vout, so the Cm1 path becomes a plain transconductance into n1 and the inner loop through stage 2 and the pass device gains one integrator too many. Fix: Cm1 split into Cm1a on fb1 and Cm1b (3.9 pF) straight onto n1, and Cm2 raised to 2.6 pF. Cm1a was 1 pF in that fix and is 1.8 pF now. A fixed-load transient kick decayed at every load and capacitance.
 
 ## Booster loop rang at 50 MHz
 
@@ -20,7 +20,7 @@ Fold sources of w=8 l=4 on the unit's gate voltage gave 12.6 uA instead of 16 uA
 
 ## Quiescent current over the budget
 
-M21 at 10 copies of the stage-2 input device drew about 70 uA and the quiescent current reached 131 uA. Fix: 5 copies always on and 2 switched by ffon, 110 uA at tt.
+M21 at 10 copies of the stage-2 input device drew about 70 uA and the quiescent current reached 131 uA. Fix then: 5 copies always on and 2 switched by ffon, 110 uA at tt. M21 has since become six copies of a w=4 l=0.5 device always on and one w=2 l=0.5 device switched by ffon, with the stage-2 input device at the same length.
 
 ## A loop that neither break could see
 
@@ -53,8 +53,8 @@ load_step read the booster's and the stage-1 cascodes' currents by device name. 
 ## Bias block
 
 - A pfet of w=0.42 l=20 stopped every ss run with "Pclm is not positive". The start-up pull-up uses l=16.
-- An lvt nfet switch in the nc leg lost its drive at ss_cold with nc near 0.92 V. The nb and nc legs use transmission gates.
-- An l=0.15 pfet mode switch leaked 30 nA into the 0.25 uA leg at ff_hot, and the 8:1 ratio fell to 7.2. Every mode switch is l=0.5.
+- An lvt nfet switch in the nc leg lost its drive at ss_cold with nc near 0.92 V. The fix then was transmission gates in the nb and nc legs. Since the legs became always driven, each low-power switch is one nfet_01v8_lvt at the drains of the low-power diode units, and its gate swings to the full supply.
+- An l=0.15 pfet mode switch leaked 30 nA into the 0.25 uA leg at ff_hot, and the 8:1 ratio fell to 7.2. The leg switches of the bias block are l=0.5. The switches in stage 2 and the pass block are l=0.15, in the sources of finger groups, away from the bias legs.
 - A plain diode reference read the unit current 5 % low against sinks at 0.25 V. The nb and pb references are unit devices under a cascode unit.
 
 ## Benches
