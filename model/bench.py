@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import os
 import sys
@@ -102,6 +103,11 @@ def run_case(case, folder: Path, env, circuits, mim_sizes, say):
         say(f"ugf_{case.name}_transistor_mhz", transistor[0] / 1e6)
         say(f"pm_{case.name}_model_deg", model[1])
         say(f"pm_{case.name}_transistor_deg", transistor[1])
+        # the same model without the couplings between nodes that no named term covers
+        named = dataclasses.replace(parameters,
+                                    g_rest={k: v for k, v in parameters.g_rest.items() if k[0] == k[1]},
+                                    c_rest={k: v for k, v in parameters.c_rest.items() if k[0] == k[1]})
+        say(f"ugf_{case.name}_named_mhz", loop.crossing(frequency, loop.tap_break(named, frequency))[0] / 1e6)
     if case.noise:
         deck = folder / "noise.sp"
         deck.write_text(decks.noise(header, cells, vdd, case, held))

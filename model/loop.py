@@ -226,3 +226,20 @@ def crossing(frequency, gain):
     if worst is None:
         raise ValueError("the loop gain never crosses unity")
     return worst[0], worst[1], count
+
+
+def open_response(p: Loop, s_values, node: str = "vout") -> np.ndarray:
+    """Node voltage per volt on fbi with the tap open (fb left to the divider), at complex frequencies s."""
+    index = {name: k for k, name in enumerate(NODES)}
+    size = len(NODES) + 1
+    branch = len(NODES)
+    response = []
+    for s in np.atleast_1d(s_values):
+        system = np.zeros((size, size), dtype=complex)
+        system[:branch, :branch] = matrix(p, s)
+        system[index["fbi"], branch] += 1
+        system[branch, index["fbi"]] = 1
+        drive = np.zeros(size, dtype=complex)
+        drive[branch] = 1
+        response.append(np.linalg.solve(system, drive)[index[node]])
+    return np.array(response)
