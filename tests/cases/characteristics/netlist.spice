@@ -1,0 +1,1 @@
+* a netlist that the run read
