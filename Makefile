@@ -2,7 +2,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 TOPS := $(filter-out %.limits.toml,$(CONFIGS))
 TESTS := $(wildcard tests/test_*.py)
 
-.PHONY: all regulate build test corners crossings clean layout picture
+.PHONY: all regulate build test corners crossings clean layout picture datasheet
 
 all: regulate
 
@@ -65,6 +65,32 @@ crossings:
 	      --out build/crossings/$$bench.$$corner || exit 1; \
 	  done; \
 	done
+
+# DATASHEET
+# The plot decks run one at a time, and every failed run is listed before the
+# target fails. The table reads the last whole run of signoff/zinlo.toml, which
+# this target does not start.
+SIGNOFF_RUN ?= build/signoff/zinlo
+DATASHEET_RUNS := \
+  "ds_load_step --corner tt --out build/datasheet/load_step.tt" \
+  "ds_load_step --corner ss_hot --at vdd=1.6 --out build/datasheet/load_step.ss_hot" \
+  "ds_loop --corner tt --out build/datasheet/loop.tt" \
+  "ds_psr --corner tt --at vdd=1.6,1.8 --out build/datasheet/psr.tt" \
+  "ds_noise --corner tt --out build/datasheet/noise.tt" \
+  "ds_noise --corner ss_hot --out build/datasheet/noise.ss_hot" \
+  "ds_dropout --corner tt --at vdd=1.95 --out build/datasheet/dropout.tt" \
+  "ds_dropout --corner ss_cold --at vdd=1.95 --out build/datasheet/dropout.ss_cold" \
+  "ds_startup --corner tt --out build/datasheet/startup.tt"
+
+datasheet: layout doc/core_layout.png
+	@rm -rf build/datasheet; mkdir -p build/datasheet; failed=0; \
+	for run in $(DATASHEET_RUNS); do \
+	  echo "signoff sim benches/datasheet.toml $$run"; \
+	  signoff sim benches/datasheet.toml $$run || { echo "FAILED: signoff sim benches/datasheet.toml $$run" | tee -a build/datasheet/failed.txt; failed=1; }; \
+	done; \
+	[ $$failed -eq 0 ] || { echo "datasheet runs failed:"; cat build/datasheet/failed.txt; exit 1; }
+	python3 -m datasheet.plots build/datasheet doc
+	python3 -m datasheet.characteristics $(SIGNOFF_RUN) doc/characteristics.md
 
 clean:
 	rm -rf build

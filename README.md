@@ -80,9 +80,10 @@ On the schematic core the same run gave 211.7 mV of undershoot, 222.5 mV of over
 | `make test` | reads every configuration, draws the core, runs `signoff run` on each configuration in `signoff/`, then the Python tests |
 | `make corners` | every bench at every corner, one at a time, for the record |
 | `make crossings` | the benches at the crossings of passives against transistors, outside CI |
+| `make datasheet` | runs the plot decks, writes the plots and the table of electrical characteristics for `doc/datasheet.md` from the last `signoff run signoff/zinlo.toml`, outside CI |
 | `bash .ci/run` | installs the Python packages and runs `make test`, as CI does |
 
-The project needs `signoff`, the sign-off command installed on these machines, besides ngspice, Magic, netgen, KLayout's Python module and the SKY130 kit under `$PDK_ROOT`. It judges what the project built. Only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Python packages come from `requirements.txt` (numpy, scipy, matplotlib, pytest). There is no Python measurement code yet, so `make test` runs no pytest.
+The project needs `signoff`, the sign-off command installed on these machines, besides ngspice, Magic, netgen, KLayout's Python module and the SKY130 kit under `$PDK_ROOT`. It judges what the project built. Only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Python packages come from `requirements.txt` (numpy, scipy, matplotlib, pytest). `make test` ends with the Python tests in `tests/`, which cover the datasheet's readers of waveforms and results.
 
 Two planted faults check the checks. A patch to `layout/core.py` wires the cross-quad's diagonal halves to the wrong gates, and lvs must catch it. A patch to `ip/pass.spice` takes M21's always-on part from the fast-mode switch node, and the pm_lp row must catch it. The fault that moves a figure of the model comes with the model.
 
@@ -102,6 +103,7 @@ The plan's blocks and budgets are kept, with these changes, each found by simula
 
 ## Documents
 
+- `doc/datasheet.md`: the datasheet, with its plots and the generated `doc/characteristics.md`.
 - `doc/design_review.rst`: the findings of the design reviews with the bench and figure that cover each.
 - `doc/failures.md`: design failures met on the way, with cause and fix.
 - `doc/crossings.md`: the runs at the crossings of passives against transistors.
