@@ -82,7 +82,7 @@ DATASHEET_RUNS := \
   "ds_dropout --corner ss_cold --at vdd=1.95 --out build/datasheet/dropout.ss_cold" \
   "ds_startup --corner tt --out build/datasheet/startup.tt"
 
-datasheet: layout doc/core_layout.png
+datasheet: layout
 	@rm -rf build/datasheet; mkdir -p build/datasheet; failed=0; \
 	for run in $(DATASHEET_RUNS); do \
 	  echo "signoff sim benches/datasheet.toml $$run"; \

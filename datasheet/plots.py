@@ -191,6 +191,8 @@ def plot_startup(run, path, revision):
 def main(root, out):
     root, out = Path(root), Path(out)
     revision = commit()
+    if not (out / "core_layout.png").is_file():
+        raise WaveformError(f"{out / 'core_layout.png'}: missing, make picture renders it")
 
     steps = [Run(root, "load_step.tt", "ds_load_step", "tt"),
              Run(root, "load_step.ss_hot", "ds_load_step", "ss_hot_vdd_1.6")]
