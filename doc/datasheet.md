@@ -25,7 +25,7 @@ Every figure below says whether it comes from the model, the schematic or the ex
 | capacitance on vout | 0 | 100 | pF |
 | reference vref | 0.8 | 0.8 | V |
 
-The limits hold at the corners tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, res and cap high) and ff_cold and ff_hot (1.95 V, res and cap low). The rows that move with the supply also run at 1.6 and 1.95 V at every corner.
+The rows of the specification run at the corners tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, res and cap high) and ff_cold and ff_hot (1.95 V, res and cap low). The rows that move with the supply also run at 1.6 and 1.95 V at every corner.
 
 ## Modes
 
@@ -34,15 +34,15 @@ The limits hold at the corners tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, res 
 | low | fast | 0 to 20 mA | 108.8 uA |
 | high | low-power | 0 to 2 mA | 28.2 uA |
 
-The quiescent currents are from the README's results, a `signoff run signoff/zinlo.toml` with the core extracted and the bias and pass blocks from their schematics.
+The quiescent currents are the rows iq_fast and iq_lp of the table of electrical characteristics, from the run that its first line names. The figures of the next two paragraphs that no row judges come from the README's results, a `signoff run signoff/zinlo.toml` with the core extracted and the bias and pass blocks from their schematics.
 
-Low-power mode drops the bias to 1/8, switches off one of the seven copies of M21 (gmff2) and most of the boosters' output fingers. Every bias leg keeps its eight units and takes in seven diode units slowly, so a mode change moves the output by 27.5 to 43.7 mV over the corners (same run). The boosters hold their sense gates on a bias that does not follow the mode, so they are ready the moment low-power mode ends.
+Low-power mode drops the bias to 1/8, switches off one of the seven copies of M21 (gmff2) and most of the boosters' output fingers. Every bias leg keeps its eight units and takes in seven diode units slowly, so a mode change moves the output by 27.5 to 43.7 mV over the corners (README run, extracted core). The boosters hold their sense gates on a bias that does not follow the mode, so they are ready the moment low-power mode ends.
 
-The full 20 mA may be drawn 2 us after lpm falls. The load-step row covers this with a rising edge from 0.1 to 20 mA 2 us after lpm falls, whose undershoot is 137.8 to 227.3 mV over the corners (same run, extracted core). In the runs behind this datasheet the load is at 0.1 mA when lpm rises, and the low-power load steps come 20 us later.
+The full 20 mA may be drawn 2 us after lpm falls. The load-step row covers this with a rising edge from 0.1 to 20 mA 2 us after lpm falls, whose undershoot is 137.8 to 227.3 mV over the corners (README run, extracted core). In the runs behind this datasheet the load is at 0.1 mA when lpm rises, and the low-power load steps come 20 us later.
 
 ## Electrical characteristics
 
-The table in [characteristics.md](characteristics.md) is generated from a whole run of `signoff run signoff/zinlo.toml`. It gives the least value, the value at tt, the worst value over the corners and where it occurred, the specification's limit and the unit of each row, and whether the row is judged on the extracted core or on the schematic. Every row's run simulates the extracted core with the bias and pass blocks from their schematics. The rows that the specification judges on the schematic are marked so. The first line of that file names the run.
+The table in [characteristics.md](characteristics.md) is generated from a run of `signoff run signoff/zinlo.toml`. It gives the least value, the value at tt, the worst value over the corners and where it occurred, the specification's limit and the unit of each row, and whether the row is judged on the extracted core or on the schematic. Every row's run simulates the extracted core with the bias and pass blocks from their schematics. The rows that the specification judges on the schematic are marked so. The first line of that file names the run.
 
 The model rows stay open until the Python model of the loop is in place.
 
@@ -54,7 +54,7 @@ Every plot below comes from `make datasheet`, which runs the decks in `benches/d
 
 ![Load step at tt and ss_hot](load_step.png)
 
-The load steps from 0.1 to 20 mA and back in 100 ns with 100 pF on vout, in fast mode, at tt (1.8 V) and at ss_hot (1.6 V), the worst corner for undershoot and overshoot. Extracted core, runs `build/datasheet/load_step.tt` and `build/datasheet/load_step.ss_hot`. The deepest point of the undershoot is a narrow dip about 20 ns into the rising edge, which the decks' 10 ns time step resolves with one or two samples.
+The load steps from 0.1 to 20 mA and back in 100 ns with 100 pF on vout, in fast mode, at tt (1.8 V) and at ss_hot (1.6 V), the worst corner for undershoot and overshoot. Extracted core, runs `build/datasheet/load_step.tt` and `build/datasheet/load_step.ss_hot`. The deepest point of the undershoot is a narrow dip about 20 ns into the rising edge. The 10 ns time step of the signed-off bench, which this deck keeps, resolves it with one or two samples, so the undershoot figures in the table read low. At ss_hot and 1.6 V the fast-mode rising edge gave 232.5 mV with a 10 ns step, 246.8 mV with 2 ns, 249.7 mV with 1 ns and 250.0 mV with 0.5 ns, against the specification's 250 mV. These four runs are copies of `benches/datasheet/load_step.sp` with only the step changed, on the extracted core, run by `signoff sim` outside `make datasheet`.
 
 ### Loop gain and phase
 
