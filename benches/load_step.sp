@@ -49,7 +49,9 @@ foreach wake 0 1
   end
   alterparam wake=$wake
   reset
-  tran 10n 62u 0 10n uic
+  * The step is held to 1 ns, because the deepest part of the dip lasts about 20 ns. A 10 ns
+  * step read the undershoot 17 mV low at ss_hot, and 1 ns lies within 0.6 mV of 0.5 ns.
+  tran 1n 62u 0 1n uic
 
   * PROBES
   let m21 = @m.xdut.xpass.xm21a.msky130_fd_pr__nfet_01v8[id]

@@ -25,7 +25,7 @@ xdut vin 0 vref lpm vout zinlo
 set wr_singlescale
 set wr_vecnames
 * The step is the signed-off bench's, so the peaks printed here match its rows.
-tran 10n 62u 0 10n uic
+tran 1n 62u 0 1n uic
 
 wrdata load_step.txt v(vout) v(xdut.pg) i(vmeter)
 
