@@ -31,8 +31,6 @@ cload vout 0 0
 .save v(vout) v(pg) v(fb) v(fbi) v(vsense) i(vinject_fb) i(vinject_out)
 
 .control
-set caps = ( 0 10p 100p )
-set capnames = ( c0p c10p c100p )
 set forwardnodes = ( fbi vsense )
 set returnnodes = ( fb vout )
 let worst = 1e9
@@ -44,7 +42,7 @@ let ib = 1
 
 repeat $#loads
   let ic = 1
-  repeat 3
+  repeat $#caps
     set point = $loadnames[$&il]_$capnames[$&ic]
     alter iload dc = $loads[$&il]
     alter cload $caps[$&ic]
@@ -135,7 +133,8 @@ repeat $#loads
         if margin lt worst
           let worst = margin
         end
-        if (ib eq 1) and (il eq $#loads) and (ic eq 3)
+        * ugf_mhz is the tap break at the last load and the last capacitance
+        if (ib eq 1) and (il eq $#loads) and (ic eq $#caps)
           let reportugf = ugf
         end
       end

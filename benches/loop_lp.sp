@@ -2,8 +2,10 @@ ZINLO loop gain in low-power mode, broken by double injection at the divider tap
 .param lowpower=1
 
 .control
-set loads = ( 0 100u 2m )
-set loadnames = ( i0 i100u i2m )
+set loads = ( 0 30u 100u 200u 300u 500u 1m 2m )
+set loadnames = ( i0 i30u i100u i200u i300u i500u i1m i2m )
+set caps = ( 0 10p 30p 50p 100p )
+set capnames = ( c0p c10p c30p c50p c100p )
 .endc
 
 .include $ROOT/benches/loop.inc
