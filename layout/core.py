@@ -20,7 +20,7 @@ SIZES = {
     "xs1/xmnco": ("nfet_01v8", 2, 1, 6, 1),
     "xs1/xmnbm": ("nfet_01v8", 2, 4, 6, 1),
     "xs1/xmnbo": ("nfet_01v8", 2, 4, 6, 1),
-    "xs2/xmi": ("nfet_01v8", 4, 0.5, 1, 1),
+    "xs2/xmi": ("nfet_01v8", 12, 0.5, 1, 3),
     "xs2/xmpd": ("pfet_01v8", 8, 1, 1, 2),
     "xs2/xmpo": ("pfet_01v8", 8, 1, 1, 2),
     "xs2/xmff1": ("nfet_01v8", 2, 4, 2, 1),
@@ -52,10 +52,10 @@ SIZES = {
     "xs2/xmpuf": ("pfet_01v8", 2, 0.5, 15, 1),
     "xs2/xswpu": ("pfet_01v8", 8, 0.15, 1, 1),
     "xcm1a": ("cap_mim_m3_1", 30, 30, 1, 1),  # bottom plate on vout
-    "xcm1b": ("cap_mim_m3_1", 44, 44, 1, 2),  # bottom plate on vout
+    "xcm1b": ("cap_mim_m3_1", 42, 42, 1, 2),  # bottom plate on vout
     "xcm2": ("cap_mim_m3_1", 36, 36, 1, 2),  # bottom plate on pg, which takes its substrate load better than fb2
     "xcmp": ("cap_mim_m3_1", 32, 32, 1, 2),  # bottom plate on vout
-    "xrzp": ("res_high_po", 1.41, 2, 1, 1),
+    "xrzp": ("res_high_po", 1.41, 3, 1, 1),
     **{f"xdiv/{name}": ("res_high_po", 1.41, 86, 1, 1) for name in
        "xru1 xru2 xru3 xru4 xrl1 xrl2 xrl3 xrl4 xrl5 xrl6 xrl7 xrl8 xrd1 xrd2".split()},
 }
@@ -81,7 +81,7 @@ STAGE1 = [
 ]
 # Each booster keeps its own rings, the pull-down one above stage 2 and the pull-up one in a column of its own.
 STAGE2 = [
-    ("n", [("dI|FF|CC|V", {"I": "xs2/xmi", "F": "xs2/xmff1", "C": "xs2/xmff1c", "V": "xs2/xinvn"}),
+    ("n", [("dIII|FF|CC|V", {"I": "xs2/xmi", "F": "xs2/xmff1", "C": "xs2/xmff1c", "V": "xs2/xinvn"}),
            ("Z", {"Z": "xrzp"})]),
     ("p", [("d|ABBA|d|V", {"A": "xs2/xmpd", "B": "xs2/xmpo", "V": "xs2/xinvp"})]),
     ("p", [("dRR|PPd", {"R": "xs2/xmbr", "P": "xs2/xmpb"})]),
@@ -640,7 +640,7 @@ def draw(devices):
         keep_out.append(db.Box(snap(x_stack), snap(y_stack + MIM_GAP), snap(x_stack + width), snap(y_stack + height)))
     heights = sorted(used)
     if any(b - a < STRAP_PITCH for a, b in zip(heights, heights[1:])):
-        sys.exit("layout/core.py: two MIM straps share a height; move a MIM stack")
+        sys.exit(f"layout/core.py: two MIM straps share a height; move a MIM stack {heights}")
 
     # STRAPS BETWEEN FIELDS
     y = 1000
