@@ -8,10 +8,10 @@ xmpass vout pg vin vin sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=80 mult=80 ad=2.9 a
 * GMFF2 (M21)
 * always-on part, 6x the stage-2 input device, the bleed that holds the
 * light-load margin in both modes
-xm21a vout n1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 m=6 mult=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* fast-mode part, enabled by ffon, 1.5x the input device; its 9 uA buys
-* 1.5 degrees at the output break with 100 pF and a few hundred uA
-xm21b vout n1 s21 vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xm21a vout n1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=18 mult=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* fast-mode part, enabled by ffon, 4/3 of the input device; its bleed buys
+* about 1.5 degrees at the output break with 100 pF and a few hundred uA
+xm21b vout n1 s21 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsw21 s21 ffon vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * WIRE LOADS

@@ -2,9 +2,11 @@
 .subckt zinlo_stage2 vin vss n1 nm pg vout nb nc pb pc ffon
 
 * INPUT
-* sets n1, which M21 copies. l=0.5 and w=12 keep both in weak inversion, where
-* gmff2 is largest for its bleed, which the light-load margin needs.
-xmi d1 n1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* sets n1, which M21 copies. l=0.5 and three units keep both in weak inversion,
+* where gmff2 is largest for its bleed, which the light-load margin needs.
+* M21 is made of the same w=4 unit, since the kit's models bin by width and a
+* wider M21 would copy the current at another ratio.
+xmi d1 n1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PULL-UP MIRROR
 xmpd d1 d1 vin vin sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -20,7 +20,7 @@ SIZES = {
     "xs1/xmnco": ("nfet_01v8", 2, 1, 6, 1),
     "xs1/xmnbm": ("nfet_01v8", 2, 4, 6, 1),
     "xs1/xmnbo": ("nfet_01v8", 2, 4, 6, 1),
-    "xs2/xmi": ("nfet_01v8", 12, 0.5, 1, 3),
+    "xs2/xmi": ("nfet_01v8", 4, 0.5, 3, 1),
     "xs2/xmpd": ("pfet_01v8", 8, 1, 1, 2),
     "xs2/xmpo": ("pfet_01v8", 8, 1, 1, 2),
     "xs2/xmff1": ("nfet_01v8", 2, 4, 2, 1),
