@@ -2,7 +2,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 TOPS := $(filter-out %.limits.toml,$(CONFIGS))
 TESTS := $(wildcard tests/test_*.py)
 
-.PHONY: all regulate build test corners crossings clean layout picture
+.PHONY: all regulate build test corners crossings loop-dense clean layout picture
 
 all: regulate
 
@@ -64,6 +64,19 @@ crossings:
 	    signoff sim benches/crossings.toml $$bench --corner $$corner --at vdd=1.6,1.95 \
 	      --out build/crossings/$$bench.$$corner || exit 1; \
 	  done; \
+	done
+
+# the loop benches on a dense grid where the least margins sit, outside CI
+DENSE_FAST := ss_rclow_cold ff_cold
+DENSE_LP := ss_cold ss_rclow_cold
+loop-dense:
+	@for corner in $(DENSE_FAST); do \
+	  signoff sim benches/loop_dense.toml loop_fast_dense --corner $$corner --at vdd=1.6,1.95 \
+	    --out build/loop_dense/loop_fast_dense.$$corner || exit 1; \
+	done
+	@for corner in $(DENSE_LP); do \
+	  signoff sim benches/loop_dense.toml loop_lp_dense --corner $$corner --at vdd=1.6,1.95 \
+	    --out build/loop_dense/loop_lp_dense.$$corner || exit 1; \
 	done
 
 clean:
