@@ -9,23 +9,23 @@ The locked corners move the passives with the transistors (ss with res and cap h
 | ss_rclow_cold | ss | low | -40 C |
 | ss_rclow_hot | ss | low | 85 C |
 
-Every figure below is from the schematic (the core not yet extracted), on the circuit of the commit that added this file. Each cell gives the figure at 1.6 V and then at 1.95 V. The benches are the bias block's own bench (bias) and the whole-regulator benches of the rows.
+Every figure below comes from the benches of `make crossings`, run one at a time with `signoff sim benches/crossings.toml BENCH --corner CROSSING --at vdd=1.6,1.95` on the circuit of commit 2f90304, with the core extracted (capacitance only) and the bias and pass blocks from their schematics. Each cell gives the figure at 1.6 V and then at 1.95 V. The benches are the bias block's own bench (bias) and the whole-regulator benches of the rows. The loop benches sweep nine loads in fast mode and eight in low-power mode, each with 0, 10, 30, 50 and 100 pF.
 
 | crossing | bias ratio | bias start-up fast / low-power (us) | pm_fast (deg) | pm_lp (deg) | undershoot (mV) | overshoot (mV) |
 |---|---|---|---|---|---|---|
-| ff_rchigh_cold | 7.98 / 7.98 | 2.4 / 2.7, 1.9 / 3.4 | 54.8 / 54.2 | 63.7 / 62.4 | 138 / 144 | 162 / 156 |
-| ff_rchigh_hot | 7.98 / 7.98 | 2.3 / 2.5, 1.9 / 3.1 | 57.5 / 55.1 | 64.1 / 64.6 | 191 / 182 | 206 / 198 |
-| ss_rclow_cold | 7.98 / 7.98 | 2.1 / 2.3, 1.5 / 1.6 | 46.3 / 47.8 | 51.3 / 54.1 | 143 / 132 | 152 / 146 |
-| ss_rclow_hot | 7.97 / 7.98 | 1.9 / 1.8, 1.5 / 1.8 | 51.1 / 52.3 | 56.3 / 56.7 | 187 / 195 | 194 / 186 |
+| ff_rchigh_cold | 7.98 / 7.98 | 2.4 / 2.7, 1.9 / 3.4 | 57.1 / 55.5 | 60.8 / 59.4 | 143 / 151 | 156 / 150 |
+| ff_rchigh_hot | 7.97 / 7.98 | 2.3 / 2.5, 1.9 / 3.1 | 57.1 / 55.6 | 63.7 / 62.3 | 204 / 194 | 196 / 188 |
+| ss_rclow_cold | 7.98 / 7.98 | 2.1 / 2.3, 1.5 / 1.6 | 48.7 / 48.5 | 55.3 / 54.0 | 148 / 143 | 146 / 140 |
+| ss_rclow_hot | 7.97 / 7.98 | 1.9 / 1.8, 1.5 / 1.8 | 50.1 / 48.8 | 56.9 / 54.8 | 210 / 209 | 184 / 175 |
 
-| crossing | startup (%) | function (%) | mode_kick_mv | dropout (mV) | static_error (%) | static_error, worst of 30 samples (%) |
+| crossing | startup (%) | function (%) | mode_kick_mv | dropout (mV) | static_error (%) | static_error, worst of 30 samples at each supply (%) |
 |---|---|---|---|---|---|---|
-| ff_rchigh_cold | 0.0004 / 0.0004 | 0.0012 / 0.0007 | 22 / 22 | 190 / 192 | 0.0001 / 0.0001 | 0.87 |
-| ff_rchigh_hot | 0.0004 / 0.0004 | 0.016 / 0.015 | 29 / 29 | 165 / 169 | 0.0012 / 0.0015 | 0.83 |
-| ss_rclow_cold | 0.0002 / 0.0002 | 0.0003 / 0.0004 | 30 / 27 | 241 / 242 | 0.0003 / 0.0003 | 0.83 |
-| ss_rclow_hot | 0.0008 / 0.0008 | 0.0042 / 0.0041 | 27 / 30 | 198 / 200 | 0.0008 / 0.0008 | 0.81 |
+| ff_rchigh_cold | 0.0008 / 0.0008 | 0.0016 / 0.0011 | 25 / 31 | 189 / 192 | 0.0010 / 0.0009 | 0.66 |
+| ff_rchigh_hot | 0.0020 / 0.0019 | 0.013 / 0.011 | 30 / 34 | 165 / 169 | 0.0020 / 0.0019 | 0.62 |
+| ss_rclow_cold | 0.0013 / 0.0012 | 0.0016 / 0.0013 | 29 / 33 | 241 / 242 | 0.0014 / 0.0013 | 0.62 |
+| ss_rclow_hot | 0.0032 / 0.0029 | 0.0052 / 0.0044 | 37 / 43 | 198 / 200 | 0.0032 / 0.0029 | 0.61 |
 
-Every row's limit holds at every crossing, so no crossing was added to the corners of `signoff/zinlo.toml`. The stretch row undershoot_150 is missed at both hot crossings. Two things stand out:
+Every row's limit holds at every crossing. The stretch row undershoot_150 is missed at both hot crossings and at ff_rchigh_cold, 1.95 V (151 mV). Two things stand out:
 
-- The least phase margin, 46.3 degrees, is at ss_rclow_cold and 1.6 V, at the output break with 100 uA and 100 pF. Low MIM capacitance shrinks Cm2, which damps stage 2 at light load. It is the thinnest margin of any run, so it is the first figure to check when the core is extracted. With Cm2 at 40 x 40 um it rises to 53 degrees, but overshoot at ss_hot grows from 223 to 241 mV, so we kept 36 x 36 um.
-- Undershoot and overshoot are lower at the crossings than at ss_hot and ff_hot, because high MIM capacitance, not slow transistors, is what slows pg most.
+- The least phase margin of any crossing is at ss_rclow_cold, at the output break with 100 pF: 48.7 degrees at 200 uA and 1.6 V, 48.5 degrees at 300 uA and 1.95 V. Low MIM capacitance shrinks Cm2 and Cmp, which damp pg at light load. Before the stage-2 input device and M21 were widened and Cmp's resistor lengthened, the same point read 44.8 degrees, below the specification's 45. Since the lock's five corners take no sixth, `signoff/zinlo_crossings.toml` keeps pm_fast and pm_lp at this crossing as rows of our own, and CI runs it.
+- Undershoot and overshoot stay below those of ss_hot (230 and 209 mV at 1.6 V, extracted), and high MIM capacitance is what slows pg most. ff_rchigh_hot reads 20 mV more undershoot than ff_hot, and ss_rclow_hot 20 mV less than ss_hot.
