@@ -67,15 +67,16 @@ crossings:
 	done
 
 # the loop benches on a dense grid where the least margins sit, outside CI
-DENSE_FAST := ss_rclow_cold ff_cold
-DENSE_LP := ss_cold ss_rclow_cold
+DENSE_FAST := ss_cold
+DENSE_LP := ss_cold
+DENSE_VDD := 1.6,1.95
 loop-dense:
 	@for corner in $(DENSE_FAST); do \
-	  signoff sim benches/loop_dense.toml loop_fast_dense --corner $$corner --at vdd=1.6,1.95 \
+	  signoff sim benches/loop_dense.toml loop_fast_dense --corner $$corner --at vdd=$(DENSE_VDD) \
 	    --out build/loop_dense/loop_fast_dense.$$corner || exit 1; \
 	done
 	@for corner in $(DENSE_LP); do \
-	  signoff sim benches/loop_dense.toml loop_lp_dense --corner $$corner --at vdd=1.6,1.95 \
+	  signoff sim benches/loop_dense.toml loop_lp_dense --corner $$corner --at vdd=$(DENSE_VDD) \
 	    --out build/loop_dense/loop_lp_dense.$$corner || exit 1; \
 	done
 

@@ -2,12 +2,12 @@ ZINLO loop gain in fast mode, broken by double injection at the divider tap and 
 .param lowpower=0
 
 .control
-* The least margin sits at the output break with 100 pF between 100 and 300 uA,
-* so the light loads are close together.
-set loads = ( 0 30u 100u 200u 300u 500u 1m 3m 20m )
-set loadnames = ( i0 i30u i100u i200u i300u i500u i1m i3m i20m )
-set caps = ( 0 10p 30p 50p 100p )
-set capnames = ( c0p c10p c30p c50p c100p )
+* The output break has two valleys: 100 pF at 200 to 500 uA, and 2 to 5 pF
+* at 2 to 10 mA. Both fall between the points of a coarser grid.
+set loads = ( 0 30u 100u 200u 300u 500u 1m 3m 10m 20m )
+set loadnames = ( i0 i30u i100u i200u i300u i500u i1m i3m i10m i20m )
+set caps = ( 0 2p 5p 10p 30p 50p 100p )
+set capnames = ( c0p c2p c5p c10p c30p c50p c100p )
 .endc
 
 .include $ROOT/benches/loop.inc
