@@ -31,7 +31,7 @@ The loop has three stages and uses active-feedback and current-reuse feedforward
 | zinlo_core | ip/core.spice | vin vss vref fb fbi vout n1 pg ffon nb nc pb pc | stage 1, stage 2, divider, Cm1a, Cm1b, Cm2, Cmp with its series resistor: the drawn cell |
 | zinlo_pass | ip/pass.spice | vin vss pg n1 vout ffon | pfet_01v8 pass device 800/0.18 um, M21 in two parts, gate-route wire load |
 
-The drawn core is 209.8 x 136.6 um (28662 um2) with 5606 um2 of MIM and 1731 fF of extracted wiring capacitance. `doc/core_layout.png` shows it. The pass device and its gate route stay schematic with an estimated wire load.
+The drawn core is 209.8 x 136.6 um (28662 um2) with 5434 um2 of MIM and 1716 fF of extracted wiring capacitance. `doc/core_layout.png` shows it. The pass device and its gate route stay schematic with an estimated wire load.
 
 ## Results
 
@@ -68,7 +68,9 @@ On the schematic core the same run gave 211.7 mV of undershoot, 222.5 mV of over
 | settling within 1 % after a load edge | 0.39 to 0.73 us |
 | peak M21 current after the falling edge | 208 to 294 uA |
 
-`signoff run signoff/zinlo_core.toml` judges the drawn core alone. Magic DRC and the kit's KLayout deck are clean, netgen LVS matches 69 devices and 13 ports, and the open-loop gain from fbi to pg is 108.3 dB at its worst corner (ff_hot, limit 90 dB). `doc/crossings.md` has the runs with the passives crossed against the transistors.
+The loop benches break the loop at the divider tap and at the output and sweep ten loads in fast mode (0 to 20 mA, close together from 30 to 500 uA) and eight in low-power mode (0 to 2 mA), each with 0, 2, 5, 10, 30, 50 and 100 pF. pm_deg is the least margin over both breaks and every point, and ugf_mhz is the tap break's crossing at the last load with 100 pF. The output break has two valleys. One is at 100 pF and 200 to 500 uA, and the other at 2 to 5 pF and a few mA, sharp enough that 0 and 10 pF alone read 2 to 6 degrees high. `make loop-dense` reruns both benches on 22 fast-mode or 18 low-power loads by 11 capacitances (1 pF apart up to 3 pF). At commit 4801ffc, with the core extracted, at ss_cold and 1.95 V where both least margins sit, the dense grid reads 48.51 degrees in fast mode (5 mA, 5 pF) against the benches' 48.84 (10 mA, 10 pF), and 47.70 degrees in low-power mode at the benches' own point (2 mA, 2 pF). An earlier dense run at commit 22d7bd1, on the same circuit, found the light-load valley within 0.15 degrees of the grid at ss_rclow_cold and ff_cold.
+
+`signoff run signoff/zinlo_core.toml` judges the drawn core alone. Magic DRC and the kit's KLayout deck are clean, netgen LVS matches 70 devices and 13 ports, and the open-loop gain from fbi to pg is 108.3 dB at its worst corner (ff_hot, limit 90 dB). `doc/crossings.md` has the runs with the passives crossed against the transistors, and `signoff run signoff/zinlo_crossings.toml` holds pm_fast and pm_lp at the thinnest of them, ss_rclow_cold, to the specification's 45 degrees.
 
 ## Commands
 
@@ -80,6 +82,7 @@ On the schematic core the same run gave 211.7 mV of undershoot, 222.5 mV of over
 | `make test` | reads every configuration, draws the core, runs `signoff run` on each configuration in `signoff/`, then the Python tests |
 | `make corners` | every bench at every corner, one at a time, for the record |
 | `make crossings` | the benches at the crossings of passives against transistors, outside CI |
+| `make loop-dense` | the loop benches on a dense grid of loads and capacitances where their least margins sit, outside CI |
 | `bash .ci/run` | installs the Python packages and runs `make test`, as CI does |
 
 The project needs `signoff`, the sign-off command installed on these machines, besides ngspice, Magic, netgen, KLayout's Python module and the SKY130 kit under `$PDK_ROOT`. It judges what the project built. Only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Python packages come from `requirements.txt` (numpy, scipy, matplotlib, pytest). There is no Python measurement code yet, so `make test` runs no pytest.
@@ -90,15 +93,15 @@ Two planted faults check the checks. A patch to `layout/core.py` wires the cross
 
 The plan's blocks and budgets are kept, with these changes, each found by simulation and kept in `doc/failures.md`.
 
-- Cm1 is split. Cm1a (1.8 pF) goes from vout to fb1 through gmfb1, and Cm1b (3.9 pF) goes from vout straight onto n1. With the whole of Cm1 on fb1, the inner loop through stage 2, the pass device and Cm1 was unstable from 0.5 mA up. Cm2 with gmfb2, gmff1 and gmff2 are unchanged, so the loop stays AFCFC.
+- Cm1 is split. Cm1a (1.8 pF) goes from vout to fb1 through gmfb1, and Cm1b (3.5 pF) goes from vout straight onto n1. With the whole of Cm1 on fb1, the inner loop through stage 2, the pass device and Cm1 was unstable from 0.5 mA up. Cm2 with gmfb2, gmff1 and gmff2 are unchanged, so the loop stays AFCFC.
 - Cm2 is 2.6 pF, not 1 pF. Smaller values lose the light-load margin at the output break.
-- A 2 pF Miller capacitor Cmp with about 1 kOhm in series sits between pg and vout. It belongs to the core, not the pass block, so the loop break at the output also opens the local loop that Cmp closes around the pass device.
+- A 2 pF Miller capacitor Cmp with about 1.2 kOhm in series sits between pg and vout. It belongs to the core, not the pass block, so the loop break at the output also opens the local loop that Cmp closes around the pass device.
 - The pg booster has a mirror image that pulls pg up on the falling load edge. Both boosters take a replica bias that does not move with the mode, hold their sense gates on the replica in low-power mode and switch most of their output fingers off there, so they are ready the moment low-power mode ends.
-- The stage-2 input device and M21 are at l=0.5 um, nearer weak inversion, for more gmff2 from the same bleed. M21 is six copies always on and one more in fast mode.
+- The stage-2 input device and M21 are built of w=4 l=0.5 um units in weak inversion, for the most gmff2 from a given bleed. The input device is three units, and M21 is eighteen units always on and four more in fast mode. gmff2 is what holds the margin at the output break with 100 pF and a few hundred uA of load.
 - The fold sources are six bias units each (12 uA). With the kit's mismatch read correctly (mult equal to m on every kit transistor), larger ones bought no offset worth their capacitance on fb1 and fb2.
 - Every bias leg always carries its eight units. Low-power mode switches seven diode units onto each leg, slowly, so mode changes do not kick the output and low-power start-up runs on fast bias.
 - The pass device is 800 um wide, not 1200 um.
-- The MIM total is 5606 um2, against the plan's 1300 to 2500 um2, and the loop crosses at 0.6 to 0.9 MHz, not 2 to 5 MHz. Both follow from the larger compensation that the output break needs at light load.
+- The MIM total is 5434 um2, against the plan's 1300 to 2500 um2, and the loop crosses at 0.64 to 1.02 MHz at 20 mA and 100 pF (ugf_mhz over the locked corners and both supplies, extracted), not 2 to 5 MHz. Both follow from the larger compensation that the output break needs at light load. Mending the inner loop through gmff2 and Cmp's resistor took Cm1b from 44 to 42 um and gave 2 to 4 degrees at the output break, but Cm2 still sets the damping of pg and keeps its 36 um.
 
 ## Documents
 
