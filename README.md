@@ -101,7 +101,7 @@ The plan's blocks and budgets are kept, with these changes, each found by simula
 - The fold sources are six bias units each (12 uA). With the kit's mismatch read correctly (mult equal to m on every kit transistor), larger ones bought no offset worth their capacitance on fb1 and fb2.
 - Every bias leg always carries its eight units. Low-power mode switches seven diode units onto each leg, slowly, so mode changes do not kick the output and low-power start-up runs on fast bias.
 - The pass device is 800 um wide, not 1200 um.
-- The MIM total is 5434 um2, against the plan's 1300 to 2500 um2, and the loop crosses at 0.64 to 1.02 MHz at 20 mA and 100 pF (ugf_mhz over the locked corners and both supplies, extracted), not 2 to 5 MHz. Both follow from the larger compensation that the output break needs at light load. Mending the inner loop through gmff2 and Cmp's resistor took Cm1b from 44 to 42 um and gave 2 to 4 degrees at the output break, but Cm2 still sets the damping of pg and keeps its 36 um.
+- The MIM total is 5434 um2, against the plan's 1300 to 2500 um2, and the loop crosses at 0.64 to 1.02 MHz at 20 mA and 100 pF (ugf_mhz over the locked corners and both supplies, extracted), not 2 to 5 MHz. Both follow from the larger compensation that the output break needs at light load. Mending the inner loop through gmff2 and Cmp's resistor took Cm1b from 44 to 42 um and gave 2 to 4 degrees at the output break with 100 pF, but cost 1.4 degrees at its other valley in low-power mode (47.7 against 49.1 degrees at 2 mA, 2 pF, ss_cold, 1.95 V, extracted). Cm2 still sets the damping of pg and keeps its 36 um.
 
 ## Documents
 
