@@ -2,7 +2,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 TOPS := $(filter-out %.limits.toml,$(CONFIGS))
 TESTS := $(wildcard tests/test_*.py)
 
-.PHONY: all regulate build test corners crossings clean layout picture datasheet
+.PHONY: all regulate build test corners crossings loop-dense clean layout picture datasheet
 
 all: regulate
 
@@ -91,6 +91,20 @@ datasheet: layout
 	[ $$failed -eq 0 ] || { echo "datasheet runs failed:"; cat build/datasheet/failed.txt; exit 1; }
 	python3 -m datasheet.plots build/datasheet doc
 	python3 -m datasheet.characteristics $(SIGNOFF_RUN) doc/characteristics.md
+
+# the loop benches on a dense grid where the least margins sit, outside CI
+DENSE_FAST := ss_cold
+DENSE_LP := ss_cold
+DENSE_VDD := 1.6,1.95
+loop-dense:
+	@for corner in $(DENSE_FAST); do \
+	  signoff sim benches/loop_dense.toml loop_fast_dense --corner $$corner --at vdd=$(DENSE_VDD) \
+	    --out build/loop_dense/loop_fast_dense.$$corner || exit 1; \
+	done
+	@for corner in $(DENSE_LP); do \
+	  signoff sim benches/loop_dense.toml loop_lp_dense --corner $$corner --at vdd=$(DENSE_VDD) \
+	    --out build/loop_dense/loop_lp_dense.$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build
