@@ -44,13 +44,17 @@ xswgb gb lowpower gbr vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.
 xcb gb vout sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * weak inversion at 0.375 uA idle
 xmpb db gb vin vin sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.58 ps=15.58
-xmnd db db vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnd db db vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * PULL-DOWN BOOSTER OUTPUT
 * 16x copy onto pg, 6 uA idle, off the Cm2 branch; 14 of the 16 leave in
 * low-power mode
-xmboost pg db vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmboostf pg db sboost vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=14 mult=14 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The mirror is short so that db, which idles at a third of a uA, charges
+* within a few ns. At l=0.5 it lagged the load edge by about 12 ns and cost
+* 29 mV of undershoot at ss_hot. At l=0.15 the copies' drain conductance
+* cost 3 degrees at the output break at ff_hot.
+xmboost pg db vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmboostf pg db sboost vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 m=14 mult=14 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xswboost sboost ffon vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PULL-UP BOOSTER REPLICA

@@ -35,9 +35,9 @@ SIZES = {
     "xs2/xswgb": ("nfet_01v8_lvt", 0.42, 0.5, 1, 1),
     "xs2/xcb": ("cap_mim_m3_1", 15, 15, 1, 1),  # bottom plate on vout
     "xs2/xmpb": ("pfet_01v8", 7.5, 0.5, 1, 2),
-    "xs2/xmnd": ("nfet_01v8", 1, 0.5, 1, 1),
-    "xs2/xmboost": ("nfet_01v8", 1, 0.5, 2, 1),
-    "xs2/xmboostf": ("nfet_01v8", 1, 0.5, 14, 1),
+    "xs2/xmnd": ("nfet_01v8", 0.42, 0.3, 1, 1),
+    "xs2/xmboost": ("nfet_01v8", 0.42, 0.3, 2, 1),
+    "xs2/xmboostf": ("nfet_01v8", 0.42, 0.3, 14, 1),
     "xs2/xswboost": ("nfet_01v8", 4, 0.15, 1, 1),
     "xs2/xmus": ("pfet_01v8", 0.5, 2, 1, 1),
     "xs2/xmuslp": ("pfet_01v8", 0.5, 2, 7, 1),
