@@ -75,6 +75,7 @@ DATASHEET_RUNS := \
   "ds_load_step --corner tt --out build/datasheet/load_step.tt" \
   "ds_load_step --corner ss_hot --at vdd=1.6 --out build/datasheet/load_step.ss_hot" \
   "ds_loop --corner tt --out build/datasheet/loop.tt" \
+  "model --corner tt --out build/datasheet/model.tt" \
   "ds_psr --corner tt --at vdd=1.6,1.8 --out build/datasheet/psr.tt" \
   "ds_noise --corner tt --out build/datasheet/noise.tt" \
   "ds_noise --corner ss_hot --out build/datasheet/noise.ss_hot" \

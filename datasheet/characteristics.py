@@ -10,7 +10,8 @@ from pathlib import Path
 
 # The specification judges these rows on the extracted core. values.csv marks
 # every figure schematic while the bias and pass blocks are, so it cannot tell.
-EXTRACTED = {"undershoot", "overshoot", "pm_fast", "pm_lp", "model_ugf", "undershoot_150"}
+EXTRACTED = {"undershoot", "overshoot", "pm_fast", "pm_lp", "undershoot_150"}
+MODEL = {"model_ugf"}  # the Python model against the transistor loop on the extracted core
 HEADER = ["row", "where", "value", "unit", "netlist"]
 
 
@@ -170,7 +171,7 @@ def table(run, limits, root="."):
     for row in rows:
         name = row["name"]
         about = re.sub(r"\s*\((extracted|schematic)\)$", "", row.get("about", name))
-        judged = "extracted" if name in EXTRACTED else "schematic"
+        judged = "model, extracted" if name in MODEL else "extracted" if name in EXTRACTED else "schematic"
         points = values.get(name, [])
         if points:
             where, value = worst(points, row)

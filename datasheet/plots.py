@@ -90,18 +90,23 @@ def plot_load_step(runs, path, revision):
 
 
 # LOOP GAIN
-def plot_loop(curves, path, runs, revision, model=None, model_label="model"):
-    """curves: list of (label, frequency, gain_db, phase_deg). model: optional (frequency, gain_db, phase_deg), dashed."""
+def plot_loop(curves, path, runs, revision, models=()):
+    """curves: list of (label, frequency, gain_db, phase_deg), solid. models: the model's curves in the same
+    form and order, each dashed in its transistor curve's colour."""
     figure, (gain, phase) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+    colours = []
     for label, frequency, gain_db, phase_deg in curves:
         lines = gain.semilogx(frequency, gain_db, label=label)
         phase.semilogx(frequency, phase_deg, color=lines[0].get_color())
-    if model is not None:
-        frequency, gain_db, phase_deg = (np.asarray(values, dtype=float) for values in model)
+        colours.append(lines[0].get_color())
+    if len(models) not in (0, len(curves)):
+        raise ValueError("the model needs one curve for each transistor curve")
+    for colour, (label, frequency, gain_db, phase_deg) in zip(colours, models):
+        frequency, gain_db, phase_deg = (np.asarray(values, dtype=float) for values in (frequency, gain_db, phase_deg))
         if not (len(frequency) == len(gain_db) == len(phase_deg) > 1):
             raise ValueError("the model curve needs frequency, gain and phase of one length")
-        gain.semilogx(frequency, gain_db, "k--", label=model_label)
-        phase.semilogx(frequency, phase_deg, "k--")
+        gain.semilogx(frequency, gain_db, "--", color=colour, label=label)
+        phase.semilogx(frequency, phase_deg, "--", color=colour)
     gain.axhline(0, color="grey", linewidth=0.8)
     phase.axhline(-180, color="grey", linewidth=0.8)
     gain.set_ylabel("loop gain (dB)")
@@ -118,6 +123,14 @@ def loop_curves(run):
     curves = []
     for load, label in (("100u", "100 uA"), ("20m", "20 mA")):
         data = run.data(f"loop_i{load}.txt", ["frequency", "gain_db", "phase_deg"])
+        curves.append((label, data["frequency"], data["gain_db"], data["phase_deg"]))
+    return curves
+
+
+def model_curves(run):
+    curves = []
+    for case, label in (("fast_100ua", "100 uA, model"), ("fast_20ma", "20 mA, model")):
+        data = run.data(f"{case}/model_loop.txt", ["frequency", "gain_db", "phase_deg"])
         curves.append((label, data["frequency"], data["gain_db"], data["phase_deg"]))
     return curves
 
@@ -199,7 +212,8 @@ def main(root, out):
     plot_load_step(steps, out / "load_step.png", revision)
 
     loop = Run(root, "loop.tt", "ds_loop", "tt")
-    plot_loop(loop_curves(loop), out / "loop_gain.png", [loop], revision)
+    model = Run(root, "model.tt", "model", "tt")
+    plot_loop(loop_curves(loop), out / "loop_gain.png", [loop, model], revision, model_curves(model))
 
     rejection = [Run(root, "psr.tt", "ds_psr", f"tt_vdd_{vdd}") for vdd in ("1.6", "1.8")]
     plot_psr(rejection, out / "psr.png", revision)

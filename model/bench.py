@@ -96,6 +96,7 @@ def run_case(case, folder: Path, env, circuits, mim_sizes, say):
 
     result = {"parameters": parameters, "core": core, "operating": operating}
     if case.name in COMPARED:
+        write_curve(folder / "model_loop.txt", frequency, model_gain)
         transistor = loop.crossing(frequency, transistor_gain)
         model = loop.crossing(frequency, model_gain)
         result["ugf"] = (model[0], transistor[0])
@@ -127,6 +128,15 @@ def write_parameters(path: Path, p: loop.Loop, operating: dict):
     for device in decks.PASS_DEVICES:
         lines += [f"{device}_{figure}_probe = {operating[f'{device}_{figure}']:.6g}" for figure in decks.DEVICE_FIGURES]
     path.write_text("\n".join(lines) + "\n")
+
+
+def write_curve(path: Path, frequency, gain):
+    """The model's loop gain at the tap, in the column format of ngspice's wrdata, for the datasheet's plot."""
+    decibels = 20 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    rows = ["frequency gain_db phase_deg"]
+    rows += [f"{f:.9e} {d:.9e} {a:.9e}" for f, d, a in zip(frequency, decibels, phase)]
+    path.write_text("\n".join(rows) + "\n")
 
 
 def ugf_error(pairs) -> float:

@@ -120,3 +120,18 @@ def test_bench_fails_without_its_environment(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_model_curve_written_for_the_datasheet(tmp_path):
+    from datasheet.waveforms import read_columns
+
+    frequency = np.logspace(0, 9, 91)
+    gain = -1e4 / (1 + 1j * frequency / 1e3) / (1 + 1j * frequency / 1e7)
+    bench.write_curve(tmp_path / "model_loop.txt", frequency, gain)
+    data = read_columns(tmp_path / "model_loop.txt", ["frequency", "gain_db", "phase_deg"])
+    at_pole = np.argmin(abs(data["frequency"] - 1e3))
+    assert data["gain_db"][0] == pytest.approx(80, abs=0.01)
+    assert data["gain_db"][at_pole] == pytest.approx(80 - 3.01, abs=0.01)
+    # a negative loop starts at 180 degrees and loses 45 at the first pole
+    assert data["phase_deg"][0] - data["phase_deg"][at_pole] == pytest.approx(45, abs=0.1)
+    assert data["phase_deg"][-1] < data["phase_deg"][0] - 170

@@ -50,6 +50,30 @@ The stage-2 current, and with it M21's bleed, is whatever the pull-down idle on 
 
 load_step read the booster's and the stage-1 cascodes' currents by device name. The extracted core keeps no device names, so every run of the regulator with the drawn core reported a missing probe and withheld undershoot and overshoot. Fix: the bench probes only M21, which stays in the schematic pass block.
 
+## Loop grid missed the least margin
+
+The loop benches swept 0, 0.1, 1 and 20 mA with 0, 10 and 100 pF. The least margin at the output break sits between those points, at 100 pF and 150 to 500 uA, and a second valley sits at 2 to 5 pF and a few mA, where 0 and 10 pF read 2 to 6 degrees high. At the crossing ss_rclow_cold the true least was 44.4 degrees while the grid read 45.0. Fix: ten fast-mode loads and eight low-power loads, each with 0, 2, 5, 10, 30, 50 and 100 pF, checked against a denser grid outside CI (`make loop-dense`).
+
+## Input device and M21 drawn at different widths
+
+The stage-2 input device was drawn as three w=4 fingers while M21 was one w=12 device. The kit's models are binned by width, so the extracted bleed ratio moved and iq_fast read 125.3 uA extracted against 114.2 uA on the schematic. Fix: both are built from the same w=4 l=0.5 unit, and iq_fast is 116.4 uA extracted.
+
+## Cmp's resistor at l=4 broke the layout
+
+Lengthening Cmp's series resistor to l=4 made the stage-2 column 2 um taller, and Cm2's straps landed 570 nm from the straps of the booster's coupling capacitor. Fix: l=3 (about 1.2 kOhm).
+
+## Light-load margin costs quiescent current
+
+Every microampere that pulls down on pg at rest is copied about seven times into M21's bleed. Doubling gmff1 gave 6.5 degrees at the output break but cost 23 uA. Widening the stage-2 input device and M21 threefold gave about 2.5 degrees for under 2 uA, and that is the fix we kept. A series resistor above about 1.5 kOhm costs low-power margin at 2 mA with small capacitance.
+
+## Load step read on a coarse time step
+
+The load_step bench ran with a 10 ns step. The deepest part of the undershoot is a dip about 20 ns wide, about 18 ns into the rising edge, so a 10 ns step read it 17 mV low at ss_hot and 1.6 V (232.5 against 249.7 mV with a 1 ns step and 250.0 mV with 0.5 ns). The row looked met with 17 mV to spare while it sat on its limit. Fix: the bench runs at 1 ns, which is within 0.6 mV of 0.5 ns, and the datasheet's deck does the same.
+
+## Pull-down booster mirror too slow for the edge
+
+With 100 pF and the load rising at 0.2 mA/ns, the output falls by about t squared millivolts (t in ns) until the pass device answers, so the regulator has about 15 ns before 250 mV is spent. The booster mirror's gate node db idles at a third of a uA and, with w=1 l=0.5 copies, lagged the edge by about 12 ns. Undershoot at ss_hot and 1.6 V was 246.1 mV with the core extracted. Minimum-length copies (w=0.42 l=0.15) gave 219.6 mV but their drain conductance cut the margin at ff_hot to 45.4 degrees. Fix: w=0.42 l=0.3 copies, 217.2 mV and 48.8 degrees at ff_hot, 1.95 V.
+
 ## Bias block
 
 - A pfet of w=0.42 l=20 stopped every ss run with "Pclm is not positive". The start-up pull-up uses l=16.
