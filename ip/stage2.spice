@@ -42,8 +42,9 @@ xmr4 gr3 vin gb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 pd=1
 * holds gb on gbr in low-power mode
 xswgb gb lowpower gbr vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcb gb vout sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-* weak inversion at 0.375 uA idle
-xmpb db gb vin vin sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.58 ps=15.58
+* weak inversion at 0.325 uA idle, which the short mirror below copies
+* about 10% high; every uA of booster idle costs about ten in M21 and stage 2
+xmpb db gb vin vin sky130_fd_pr__pfet_01v8 w=6.5 l=0.5 ad=1.89 as=1.89 pd=13.58 ps=13.58
 xmnd db db vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * PULL-DOWN BOOSTER OUTPUT

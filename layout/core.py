@@ -34,7 +34,7 @@ SIZES = {
     **{f"xs2/xmr{n}": ("nfet_01v8_lvt", 0.42, 10, 1, 1) for n in range(1, 5)},
     "xs2/xswgb": ("nfet_01v8_lvt", 0.42, 0.5, 1, 1),
     "xs2/xcb": ("cap_mim_m3_1", 15, 15, 1, 1),  # bottom plate on vout
-    "xs2/xmpb": ("pfet_01v8", 7.5, 0.5, 1, 2),
+    "xs2/xmpb": ("pfet_01v8", 6.5, 0.5, 1, 2),
     "xs2/xmnd": ("nfet_01v8", 0.42, 0.3, 1, 1),
     "xs2/xmboost": ("nfet_01v8", 0.42, 0.3, 2, 1),
     "xs2/xmboostf": ("nfet_01v8", 0.42, 0.3, 14, 1),
