@@ -5,9 +5,9 @@ The plan was reviewed before design work against the specification alone, and
 the first cut was reviewed again after it changed the architecture. A second
 reading of the plan added two cases. The table keeps each finding with its fix
 and the bench that covers it. Figures are from ``signoff run
-signoff/zinlo.toml`` with the core extracted (capacitance only), at the commit
-that last changed this table, worst over the five corners and both supply ends
-unless a corner is named.
+signoff/zinlo.toml`` with the core extracted (capacitance only), at commit
+710d21f, worst over the five corners and both supply ends unless a corner is
+named.
 
 .. list-table::
    :header-rows: 1
@@ -20,9 +20,10 @@ unless a corner is named.
        and Cm2 share one branch, about 5 V/us.
      - serious
      - pg booster in stage 2, sensing vout through Cb, 3 uA idle
-     - load_step: pg_slew_fall_v_per_us 4.3 to 6.5, undershoot 232.5 mV at
-       ss_hot, 1.6 V (met). The booster's own current is no longer printed,
-       because the extracted core keeps no device names.
+     - load_step: pg_slew_fall_v_per_us 4.3 to 6.4, undershoot 238.3 mV at
+       ss_hot, 1.6 V, with a 1 ns time step (met). The booster's own current
+       is no longer printed, because the extracted core keeps no device
+       names.
    * - R2. Fold current under the tail opens the active feedback on the
        rising edge.
      - serious
@@ -35,16 +36,16 @@ unless a corner is named.
      - serious
      - fb and fbi are separate core ports, joined in zinlo.spice
      - loop_fast and loop_lp break between fb and fbi on the extracted core:
-       pm_deg 48.3 (fast) and 54.1 (low-power)
+       pm_deg 48.9 (fast) and 47.6 (low-power), least over both breaks
    * - R4. Fast-mode margin fails at no load with 100 pF.
      - serious
      - gm1 from an 8 uA tail, larger Cm1, M21 bleed of about 50 uA
-     - loop_fast: pm_deg 48.3 at ff_cold, 1.6 V, output break, 100 uA,
-       100 pF
+     - loop_fast: pm_deg 48.9 at ss_cold, 1.95 V, output break, 10 mA,
+       10 pF. The light-load valley (100 pF, 200 to 500 uA) is covered by R18.
    * - R5. Low-power margin fails at no load.
      - serious
      - stage 1 at 1/8, M21 part on n1 stays on
-     - loop_lp: pm_deg 54.1 at ss_cold, 1.95 V
+     - loop_lp: pm_deg 47.6 at ss_cold, 1.95 V, output break, 2 mA, 2 pF
    * - R6. An inductor break hides the tap pole.
      - moderate
      - double injection between fb and fbi
@@ -54,7 +55,7 @@ unless a corner is named.
    * - R7. Dropout is worst at ss_cold and a short pass device leaks.
      - moderate
      - L 0.18 um, W 800 um
-     - dropout: 242.6 mV at ss_cold
+     - dropout: 243.5 mV at ss_cold
    * - R8. Low-power mode at ff_hot has almost no pull-down.
      - moderate
      - M21 part that stays on keeps its gate on n1
@@ -68,15 +69,15 @@ unless a corner is named.
        the core so that the output break opens its loop too. The sweep runs
        to 10 GHz, because at 20 mA and no capacitance the output break
        crosses near 1 GHz.
-     - loop_fast prints pm_fb and pm_out at every point: least 48.3 deg at
-       the output break (ff_cold, 1.6 V, 100 uA, 100 pF). The tap break's
-       least is 64.0 deg in fast mode and 60.5 deg in low-power mode.
+     - loop_fast prints pm_fb and pm_out at every point: least 48.9 deg at
+       the output break (ss_cold, 1.95 V, 10 mA, 10 pF). The tap break's
+       least is 61.2 deg in fast mode and 59.1 deg in low-power mode.
    * - R10. The mismatch figure was sqrt(m) too pessimistic, and the fold
        sources were sized on it.
      - serious
      - mult equal to m on every kit transistor with an m, and fold sources
        back to bias units (six of w=4 l=2 each, 48 um2 of gate)
-     - static_error_mismatch: 0.75 % at the worst of 30 samples (tt,
+     - static_error_mismatch: 0.84 % at the worst of 30 samples (tt,
        1.95 V), against 1.42 % on the first cut's larger fold sources
    * - R11. The pg booster was blind for tens of microseconds after
        low-power mode ended (619 mV of undershoot at ss_hot).
@@ -85,21 +86,21 @@ unless a corner is named.
        gate held on the replica in low-power mode, lvt triode chain, most
        output fingers switched off in low-power mode
      - load_step's wake run, a rising edge 2 us after lpm falls following a
-       power-up in low-power mode: 227.3 mV at worst (met)
+       power-up in low-power mode: 234.4 mV at worst (met)
    * - R12. Low-power start-up waited for the pb leg (3.9 % at ss_cold,
        1.95 V).
      - serious
      - every bias leg always drives its eight units, and low-power mode comes
        in slowly, so start-up runs on fast bias; smaller fold sources
-     - startup at both supply ends: 0.0004 % at worst (met), windows
+     - startup at both supply ends: 0.003 % at worst (met), windows
        unchanged
    * - R13. Nothing acted fast on the falling load edge (316 mV of overshoot
        at ss_hot).
      - serious
      - pull-up booster, the mirror image of the pull-down one; Cmp with a
        series resistor, M21 nearer weak inversion
-     - load_step: overshoot 229.2 mV at ss_hot, 1.6 V (met),
-       pg_slew_rise_v_per_us 4.4 to 5.9, M21 peak 208 to 294 uA. Cm2 stays
+     - load_step: overshoot 211.4 mV at ss_hot, 1.6 V (met),
+       pg_slew_rise_v_per_us 4.3 to 5.8, M21 peak 230 to 331 uA. Cm2 stays
        at 2.6 pF, because less capacitance on pg lost the light-load margin
        of R9.
    * - R14. Leaving low-power mode kicked the output by up to 217 mV with no
@@ -107,14 +108,14 @@ unless a corner is named.
      - moderate
      - the fast copies of the bias legs never float: seven diode units are
        switched onto each leg for low-power mode, at the diodes' drains
-     - regulate: mode_kick_mv 27.5 to 43.7 (aim below 100)
+     - regulate: mode_kick_mv 31.8 to 61.6 (aim below 100)
    * - R15. The loop is slow for the technique (1.1 MHz, pg at 4 to
        6 V/us).
      - moderate
      - not fixed. The compensation that R9 needs at light load (Cm1a
        1.8 pF, Cm2 2.6 pF) slowed the loop further.
-     - loop_fast: ugf_mhz 0.57 to 0.92 at 20 mA and 100 pF; load_step:
-       pg slew 4.3 to 6.5 V/us. Still open; no row judges it.
+     - loop_fast: ugf_mhz 0.63 to 1.03 at 20 mA and 100 pF; load_step:
+       pg slew 4.3 to 6.4 V/us. Still open; no row judges it.
    * - R16. The undershoot that follows the falling edge, when pg must come
        back down after the overshoot, was not measured: the rows took
        undershoot at the rising edge only and overshoot at the falling edge
@@ -122,12 +123,50 @@ unless a corner is named.
      - serious
      - undershoot_mv and overshoot_mv are the largest drop and rise after
        every edge, read until the next event
-     - load_step: the dip after the falling edge is 0.3 to 1.6 mV, well
-       inside the rising edge's 232.5 mV
+     - load_step: the dip after the falling edge is 0.2 to 1.3 mV, well
+       inside the rising edge's 238.3 mV
    * - R17. No wake-up time was defined between leaving low-power mode and
        drawing 20 mA, and no bench stepped the load then.
      - serious
      - 2 us from lpm falling to full load, stated in this README, with the
        boosters of R11
-     - load_step's wake run at every corner and supply: 227.3 mV at worst
+     - load_step's wake run at every corner and supply: 234.4 mV at worst
        (limit 250)
+   * - R18. The loop benches missed the worst load: the least margin sits at
+       the output break between the grid's points (46.8 deg at ff_cold,
+       1.6 V, 200 uA, 100 pF, against 48.3 at 100 uA), and the crossing
+       ss_rclow_cold read 44.4 deg at 150 uA.
+     - serious
+     - ten fast-mode and eight low-power loads with 0, 2, 5, 10, 30, 50 and
+       100 pF, checked against a denser grid outside CI; M21 and the stage-2
+       input device three times wider, Cmp's resistor about 1.2 kOhm, Cm1b
+       42 um; a faster booster mirror. ss_rclow_cold is held in
+       signoff/zinlo_crossings.toml.
+     - loop_fast and loop_lp: pm_fast 48.9 and pm_lp 47.6 deg at worst
+       (ss_cold, 1.95 V). At ss_rclow_cold: see doc/crossings.md and
+       signoff/zinlo_crossings.toml. The low-power valley at 2 mA, 2 pF
+       misses the 48 deg aim.
+   * - R19. The model could not be fed as planned from the drawn core, and
+       its comparison figure was undefined.
+     - serious
+     - the model writes the loop as built, fitted from port measurements on
+       the extracted core and the schematic pass block; the figure is the
+       tap-break crossing with 100 pF at 0.1, 2 and 20 mA fast and 2 mA
+       low-power
+     - model: ugf_error_pct 0.11 % at worst (ff_cold); the model without
+       its leftover couplings between nodes stays within 0.6 %
+   * - R20. The compensation is sized by the inner loop, at four times the
+       technique's capacitance.
+     - moderate
+     - the inner loop was mended through gmff2 and Rz; Cm1b went from 44 to
+       42 um. Cm2 at 30 um lost 10 deg, so it keeps 36 um.
+     - MIM 5606 um2 before, 5434 um2 after; ugf_mhz 0.57 to 0.92 MHz
+       before, 0.63 to 1.03 MHz after. Still above the plan's area.
+   * - R21. doc/failures.md had drifted from the netlists (transmission
+       gates, every switch l=0.5, Cm1a 1 pF, M21 five plus two).
+     - moderate
+     - the entries that the finding names now say what was true when each
+       was written and what the netlists hold; new entries were written
+       against the netlists of their commits
+     - those entries read against the netlists in ip/ at commit 710d21f; the other
+       entries were not rechecked line by line

@@ -31,20 +31,20 @@ The rows of the specification run at the corners tt (1.8 V, 27 C), ss_cold and s
 
 | lpm | mode | load | quiescent current at tt |
 |---|---|---|---|
-| low | fast | 0 to 20 mA | 108.8 uA |
-| high | low-power | 0 to 2 mA | 28.2 uA |
+| low | fast | 0 to 20 mA | 118.3 uA |
+| high | low-power | 0 to 2 mA | 28.6 uA |
 
-The quiescent currents are the rows iq_fast and iq_lp of the table of electrical characteristics, from the run that its first line names. The figures of the next two paragraphs that no row judges come from the README's results, a `signoff run signoff/zinlo.toml` with the core extracted and the bias and pass blocks from their schematics.
+The quiescent currents are the rows iq_fast and iq_lp of the table of electrical characteristics, from the run that its first line names. The figures of the next two paragraphs that no row judges come from the same run, `signoff run signoff/zinlo.toml` at commit 710d21f, with the core extracted and the bias and pass blocks from their schematics.
 
-Low-power mode drops the bias to 1/8, switches off one of the seven copies of M21 (gmff2) and most of the boosters' output fingers. Every bias leg keeps its eight units and takes in seven diode units slowly, so a mode change moves the output by 27.5 to 43.7 mV over the corners (README run, extracted core). The boosters hold their sense gates on a bias that does not follow the mode, so they are ready the moment low-power mode ends.
+Low-power mode drops the bias to 1/8, switches off the fast-mode part of M21 (gmff2, four of its 22 units) and most of the boosters' output fingers. Every bias leg keeps its eight units and takes in seven diode units slowly, so a mode change moves the output by 31.8 to 61.6 mV over the corners (extracted core). The boosters hold their sense gates on a bias that does not follow the mode, so they are ready the moment low-power mode ends.
 
-The full 20 mA may be drawn 2 us after lpm falls. The load-step row covers this with a rising edge from 0.1 to 20 mA 2 us after lpm falls, whose undershoot is 137.8 to 227.3 mV over the corners (README run, extracted core). In the runs behind this datasheet the load is at 0.1 mA when lpm rises, and the low-power load steps come 20 us later.
+The full 20 mA may be drawn 2 us after lpm falls. The load-step row covers this with a rising edge from 0.1 to 20 mA 2 us after lpm falls, whose undershoot is 134.5 to 234.4 mV over the corners (extracted core). In the runs behind this datasheet the load is at 0.1 mA when lpm rises, and the low-power load steps come 20 us later.
 
 ## Electrical characteristics
 
 The table in [characteristics.md](characteristics.md) is generated from a run of `signoff run signoff/zinlo.toml`. It gives the least value, the value at tt, the worst value over the corners and where it occurred, the specification's limit and the unit of each row, and whether the row is judged on the extracted core or on the schematic. Every row's run simulates the extracted core with the bias and pass blocks from their schematics. The rows that the specification judges on the schematic are marked so. The first line of that file names the run.
 
-The model rows stay open until the Python model of the loop is in place.
+The row model_ugf compares the Python model's loop crossing with the transistors' on the extracted core, and the README gives the model's figures corner by corner.
 
 ## Typical performance
 
@@ -54,13 +54,13 @@ Every plot below comes from `make datasheet`, which runs the decks in `benches/d
 
 ![Load step at tt and ss_hot](load_step.png)
 
-The load steps from 0.1 to 20 mA and back in 100 ns with 100 pF on vout, in fast mode, at tt (1.8 V) and at ss_hot (1.6 V), the worst corner for undershoot and overshoot. Extracted core, runs `build/datasheet/load_step.tt` and `build/datasheet/load_step.ss_hot`. The deepest point of the undershoot is a narrow dip about 20 ns into the rising edge. The 10 ns time step of the signed-off bench, which this deck keeps, resolves it with one or two samples, so the undershoot figures in the table read low. At ss_hot and 1.6 V the fast-mode rising edge gave 232.5 mV with a 10 ns step, 246.8 mV with 2 ns, 249.7 mV with 1 ns and 250.0 mV with 0.5 ns, against the specification's 250 mV. These four runs are copies of `benches/datasheet/load_step.sp` with only the step changed, on the extracted core, run by `signoff sim` outside `make datasheet`.
+The load steps from 0.1 to 20 mA and back in 100 ns with 100 pF on vout, in fast mode, at tt (1.8 V) and at ss_hot (1.6 V), the worst corner for undershoot and overshoot. Extracted core, runs `build/datasheet/load_step.tt` and `build/datasheet/load_step.ss_hot`. The deepest point of the undershoot is a narrow dip about 20 ns into the rising edge, so this deck and the signed-off bench run with a 1 ns time step, which lies within 0.6 mV of 0.5 ns.
 
 ### Loop gain and phase
 
 ![Loop gain at 100 uA and 20 mA](loop_gain.png)
 
-The loop is broken at the divider tap by double injection (Tian's method), at 100 uA and 20 mA with 100 pF, in fast mode at tt. Extracted core, run `build/datasheet/loop.tt`. The signed-off phase margin rows also break the loop at the output and sweep 0 to 20 mA and 0 to 100 pF. The plot function takes a second curve (frequency, gain in dB, phase in degrees) and draws it dashed, for the model's loop when it is in place.
+The loop is broken at the divider tap by double injection (Tian's method), at 100 uA and 20 mA with 100 pF, in fast mode at tt. Extracted core, run `build/datasheet/loop.tt`. The signed-off phase margin rows also break the loop at the output and sweep 0 to 20 mA and 0 to 100 pF. The dashed curves are the Python model's loop at the same loads, fitted by the bench `model` at tt (run `build/datasheet/model.tt`).
 
 ### Supply rejection
 
@@ -90,4 +90,4 @@ Start-up from a dead supply with ramps of 1 us and 100 us, in both modes, with 1
 
 ![Drawn core](core_layout.png)
 
-The drawn core holds both stages, the divider and the compensation capacitors. It is 209.8 x 136.6 um (28662 um2) with 5606 um2 of MIM, and its extraction adds 1731 fF of wiring capacitance. The pass device and its gate route stay schematic with an estimated wire load. The picture comes from `make picture`, which renders `build/layout/zinlo_core.gds`.
+The drawn core holds both stages, the divider and the compensation capacitors. It is 209.8 x 136.6 um (28662 um2) with 5434 um2 of MIM, and its extraction adds 1713 fF of wiring capacitance (commit 710d21f). The pass device and its gate route stay schematic with an estimated wire load. The picture comes from `make picture`, which renders `build/layout/zinlo_core.gds`.
