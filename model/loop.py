@@ -136,27 +136,32 @@ def matrix(p: Loop, s: complex, core_only: bool = False) -> np.ndarray:
     return y
 
 
+def _tapped(p: Loop, s: complex):
+    """The nodal matrix with a voltage source from fbi to fb in its last row and column; its
+    current leaves fbi and enters fb."""
+    index = {node: k for k, node in enumerate(NODES)}
+    branch = len(NODES)
+    system = np.zeros((branch + 1, branch + 1), dtype=complex)
+    system[:branch, :branch] = matrix(p, s)
+    system[index["fbi"], branch] += 1
+    system[index["fb"], branch] -= 1
+    system[branch, index["fbi"]] = 1
+    system[branch, index["fb"]] = -1
+    return system, index, branch
+
+
 def tap_break(p: Loop, frequency) -> np.ndarray:
     """Loop gain broken between fb and fbi by double injection, as the transistor bench does."""
-    index = {node: k for k, node in enumerate(NODES)}
-    size = len(NODES) + 1
-    branch = len(NODES)
     gains = []
     for f in np.atleast_1d(frequency):
-        system = np.zeros((size, size), dtype=complex)
-        system[:branch, :branch] = matrix(p, 2j * np.pi * f)
-        # vinject from fbi to fb: its current leaves fbi and enters fb
-        system[index["fbi"], branch] += 1
-        system[index["fb"], branch] -= 1
-        system[branch, index["fbi"]] = 1
-        system[branch, index["fb"]] = -1
+        system, index, branch = _tapped(p, 2j * np.pi * f)
 
-        drive = np.zeros(size, dtype=complex)
+        drive = np.zeros(branch + 1, dtype=complex)
         drive[branch] = 1
         solution = np.linalg.solve(system, drive)
         voltage_gain = -solution[index["fb"]] / solution[index["fbi"]]
 
-        drive = np.zeros(size, dtype=complex)
+        drive = np.zeros(branch + 1, dtype=complex)
         drive[index["fbi"]] = 1
         solution = np.linalg.solve(system, drive)
         returned = solution[branch]
@@ -173,18 +178,10 @@ def tian(voltage_gain, current_gain):
 def closed_response(p: Loop, frequency, source: str) -> np.ndarray:
     """vout per unit source with the tap closed: "input" is a voltage in series with fbi,
     "supply" a volt on vin, and a node's name a current into that node."""
-    index = {node: k for k, node in enumerate(NODES)}
-    size = len(NODES) + 1
-    branch = len(NODES)
     response = []
     for f in np.atleast_1d(frequency):
-        system = np.zeros((size, size), dtype=complex)
-        system[:branch, :branch] = matrix(p, 2j * np.pi * f)
-        system[index["fbi"], branch] += 1
-        system[index["fb"], branch] -= 1
-        system[branch, index["fbi"]] = 1
-        system[branch, index["fb"]] = -1
-        drive = np.zeros(size, dtype=complex)
+        system, index, branch = _tapped(p, 2j * np.pi * f)
+        drive = np.zeros(branch + 1, dtype=complex)
         if source == "input":
             drive[branch] = 1
         elif source == "supply":

@@ -50,14 +50,18 @@ def figures(text: str, names) -> dict:
     return found
 
 
-def complex_table(path: Path, columns: int, rows: int = None) -> tuple:
-    """Frequencies and complex columns of a wrdata file (frequency, real, imaginary for each vector)."""
+def _load(path: Path) -> np.ndarray:
     if not path.exists():
         raise SimulationError(f"{path.name} was not written")
     try:
-        data = np.loadtxt(path, ndmin=2)
+        return np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise SimulationError(f"{path.name} is garbled: {error}") from None
+
+
+def complex_table(path: Path, columns: int, rows: int = None) -> tuple:
+    """Frequencies and complex columns of a wrdata file (frequency, real, imaginary for each vector)."""
+    data = _load(path)
     if data.shape[1] != 3 * columns or data.shape[0] < 2 or (rows is not None and data.shape[0] != rows):
         raise SimulationError(f"{path.name} holds {data.shape} numbers, expected {columns} complex columns")
     if not np.all(np.isfinite(data)):
@@ -72,12 +76,7 @@ def complex_table(path: Path, columns: int, rows: int = None) -> tuple:
 
 def real_table(path: Path) -> tuple:
     """Frequencies and one real column of a wrdata file."""
-    if not path.exists():
-        raise SimulationError(f"{path.name} was not written")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise SimulationError(f"{path.name} is garbled: {error}") from None
+    data = _load(path)
     if data.shape[1] != 2 or data.shape[0] < 2 or not np.all(np.isfinite(data)):
         raise SimulationError(f"{path.name} holds {data.shape} numbers, expected a frequency and one real column")
     return data[:, 0], data[:, 1]
