@@ -60,7 +60,7 @@ The load steps from 0.1 to 20 mA and back in 100 ns with 100 pF on vout, in fast
 
 ![Loop gain at 100 uA and 20 mA](loop_gain.png)
 
-The loop is broken at the divider tap by double injection (Tian's method), at 100 uA and 20 mA with 100 pF, in fast mode at tt. Extracted core, run `build/datasheet/loop.tt`. The signed-off phase margin rows also break the loop at the output and sweep 0 to 20 mA and 0 to 100 pF. The dashed curves are the Python model's loop at the same loads, fitted by the bench `model` at tt (run `build/datasheet/model.tt`).
+The loop is broken at the divider tap by double injection (Tian's method), at 100 uA and 20 mA with 100 pF, in fast mode at tt. Extracted core, run `build/datasheet/loop.tt`. The signed-off phase margin rows also break the loop at the output and sweep 0 to 20 mA and 0 to 100 pF. The dashed curves are the Python model's loop at the same loads, fitted by the bench `model` at tt (run `build/datasheet/model.tt`). The model follows the transistors to about 100 MHz, where the loop gain is 60 dB below unity, and parts from them above.
 
 ### Supply rejection
 
