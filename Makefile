@@ -1,6 +1,5 @@
 CONFIGS := $(wildcard signoff/*.toml)
 TOPS := $(filter-out %.limits.toml,$(CONFIGS))
-TESTS := $(wildcard tests/test_*.py)
 
 .PHONY: all regulate build test corners crossings loop-dense clean layout picture datasheet
 
@@ -17,11 +16,7 @@ build:
 
 test: build layout
 	@for config in $(TOPS); do signoff run $$config || exit 1; done
-ifneq ($(TESTS),)
 	python3 -m pytest -q tests
-else
-	@echo "no Python measurement code yet, so no pytest run"
-endif
 
 # each bench at every corner, one at a time
 corners:
