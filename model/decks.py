@@ -7,13 +7,6 @@ CORE_NODES = {
     "gb": "xcore.xs2_gb", "db": "xcore.xs2_db", "gu": "xcore.xs2_gu", "du": "xcore.xs2_du",
 }
 PASS_NODES = {"pg": "pgp", "n1": "n1p", "vout": "voutp"}
-PASS_DEVICES = {
-    "pass": "m.xpass.xmpass.msky130_fd_pr__pfet_01v8",
-    "m21a": "m.xpass.xm21a.msky130_fd_pr__nfet_01v8",
-    "m21b": "m.xpass.xm21b.msky130_fd_pr__nfet_01v8",
-    "switch21": "m.xpass.xsw21.msky130_fd_pr__nfet_01v8",
-}
-DEVICE_FIGURES = ("gm", "gds", "gmbs", "id")
 SENSE_OHMS = 1.0  # noiseless, for reading short-circuit noise currents
 CAP_HZ = 1e6
 STAGE1_INNER = ("fb1", "fb2", "nm")
@@ -46,7 +39,7 @@ xbias vin 0 lpm nb nc pb pc ffon zinlo_bias
 
 
 def operating(header, netlist, vdd, case, mim_sizes):
-    """Closed loop at the case's load: operating point, pass-device probes, the loop broken at the tap."""
+    """Closed loop at the case's load: operating point and the loop broken at the tap."""
     lines = [f"ZINLO model bench, operating point and tap break, {case.name}", _common(header, netlist, vdd, case)]
     lines.append(f"""\
 * REGULATOR, TAP BREAK AND LOAD
@@ -66,9 +59,6 @@ cload vout 0 {case.cload}
         control += [f"let op_{node} = v({net})", f"print op_{node}"]
     for net in ("ffon", "vref", "pb"):
         control += [f"let op_{net} = v({net})", f"print op_{net}"]
-    for device, path in PASS_DEVICES.items():
-        for figure in DEVICE_FIGURES:
-            control += [f"let {device}_{figure} = @{path}[{figure}]", f"print {device}_{figure}"]
     control += [
         "* voltage injection",
         "alter @vinject[acmag] = 1",
@@ -106,7 +96,9 @@ def ports(header, netlist, vdd, case, held):
         sensed.append(f"vh_{node}")
     lines.append(f"rtie_pb pb tie_pb 1e15\nvtie_pb tie_pb 0 dc {held['pb']!r} ac 0")
     lines.append("* PASS BLOCK, ITS PORTS HELD")
-    lines.append("xpass vin 0 pgp n1p voutp ffon zinlo_pass")
+    lines.append("* ffon is held apart, so that the supply's column sees the pass device alone")
+    lines.append("xpass vin 0 pgp n1p voutp ffonp zinlo_pass")
+    lines.append(f"vffon_pass ffonp 0 dc {held['ffon']!r} ac 0")
     for node, net in PASS_NODES.items():
         lines.append(f"vp_{node} {net} 0 dc {held[node]!r} ac 0")
         sensed.append(f"vp_{node}")

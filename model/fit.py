@@ -28,12 +28,12 @@ def model_couplings(net_pairs: dict) -> dict:
     return couplings
 
 
-def loop(low: dict, high: dict, cap_hz: float, passive_low: dict, passive: dict, devices: dict,
+def loop(low: dict, high: dict, cap_hz: float, passive_low: dict, passive: dict,
          couplings: dict, load_resistance: float, cload: float) -> Loop:
     """Parameters of the loop from port admittances of the core (low and high frequency, keyed
     (row, column) as currents leaving row per volt on column), the pass block's port admittances
-    (low and cap_hz), its devices' operating figures and the netlist's couplings between model nodes.
-    Column "vin" holds the currents per volt on the supply."""
+    (low and cap_hz) and the netlist's couplings between model nodes. Column "vin" holds the
+    currents per volt on the supply."""
     omega = 2 * math.pi * cap_hz
 
     def g(row, column):
@@ -56,7 +56,11 @@ def loop(low: dict, high: dict, cap_hz: float, passive_low: dict, passive: dict,
     stage2_pole = omega / ratio.imag if ratio.imag > 0 else math.inf
 
     named = {name: couplings.get(tuple(sorted(pair)), 0.0) for name, pair in NAMED_PAIRS.items()}
-    gds21 = devices["m21a_gds"] + devices["m21b_gds"]
+    # The pass device alone has its source on vin, so the supply's column gives -(gm + gds) of it,
+    # and M21 takes the rest of the output's conductance.
+    gm_pass = passive_low[("vout", "pg")].real
+    gds_pass = -passive_low[("vout", "vin")].real - gm_pass
+    gds21 = passive_low[("vout", "vout")].real - gds_pass
     c_gd = -c(passive, "pg", "vout")
     c_gd21 = -c(passive, "n1", "vout")
 
@@ -74,8 +78,7 @@ def loop(low: dict, high: dict, cap_hz: float, passive_low: dict, passive: dict,
         rz=rz,
         g_gb=g("gb", "gb"), gm_sense_down=g("db", "gb"), g_db=g("db", "db"), gm_boost_down=g("pg", "db"),
         g_gu=g("gu", "gu"), gm_sense_up=g("du", "gu"), g_du=g("du", "du"), gm_boost_up=g("pg", "du"),
-        gm_pass=passive_low[("vout", "pg")].real,
-        gds_pass=passive_low[("vout", "vout")].real - gds21,
+        gm_pass=gm_pass, gds_pass=gds_pass,
         c_gs=c(passive, "pg", "pg") - c_gd, c_gd=c_gd, c_dg=-c(passive, "vout", "pg"),
         gmff2=passive_low[("vout", "n1")].real, gds21=gds21,
         c_gs21=c(passive, "n1", "n1") - c_gd21, c_gd21=c_gd21, c_dg21=-c(passive, "vout", "n1"),
@@ -91,7 +94,7 @@ def loop(low: dict, high: dict, cap_hz: float, passive_low: dict, passive: dict,
 
 
 def _check(p: Loop):
-    positive = ["gm1", "gmfb1", "gmfb2", "g_nm", "gm_mirror", "gm2", "gmff1", "rz", "gm_sense_down",
+    positive = ["gds_pass", "gds21", "gm1", "gmfb1", "gmfb2", "g_nm", "gm_mirror", "gm2", "gmff1", "rz", "gm_sense_down",
                 "g_db", "gm_boost_down", "gm_sense_up", "g_du", "gm_boost_up", "gm_pass", "gmff2",
                 "r_divider", "cm1a", "cm1b", "cm2", "cmp", "cb", "cu"]
     wrong = [name for name in positive if not getattr(p, name) > 0]

@@ -79,12 +79,13 @@ def test_fit_recovers_the_parameters_it_was_given():
     p.beta = 2 / 3
     couplings = {tuple(sorted(pair)): getattr(p, name) for name, pair in fit.NAMED_PAIRS.items()}
     cap_hz = 1e6
-    passive_low = {("vout", "pg"): 0.09 + 0j, ("vout", "vout"): 0.008 + 0j, ("vout", "n1"): 0.0008 + 0j}
+    # gm 90 mS and gds 7.5 mS of the pass device, 0.5 mS of M21
+    passive_low = {("vout", "pg"): 0.09 + 0j, ("vout", "vout"): 0.008 + 0j, ("vout", "n1"): 0.0008 + 0j,
+                   ("vout", "vin"): -0.0975 + 0j}
     passive = {("pg", "vout"): -2j * math.pi * cap_hz * 40e-15, ("pg", "pg"): 2j * math.pi * cap_hz * 1.2e-12,
                ("vout", "pg"): 0.09 - 2j * math.pi * cap_hz * 0.36e-12, ("n1", "vout"): 0j, ("n1", "n1"): 0j,
                ("vout", "n1"): 0.0008 + 0j, ("vout", "vout"): 0.008 + 2j * math.pi * cap_hz * 0.4e-12}
-    devices = {"m21a_gds": 5e-6, "m21b_gds": 0.3e-6}
-    fitted = fit.loop(_measured(p, fit.LOW_HZ), _measured(p, cap_hz), cap_hz, passive_low, passive, devices,
+    fitted = fit.loop(_measured(p, fit.LOW_HZ), _measured(p, cap_hz), cap_hz, passive_low, passive,
                       couplings, math.inf, 100e-12)
     for name in ("gm1", "gmfb1", "gmfb2", "gds_cascode1", "g_fb1", "g_nm", "gm_mirror", "g_n1", "gm2",
                  "gmff1", "rz", "g_pg", "gm_boost_down", "gm_sense_down", "gm_boost_up", "beta", "r_divider"):
@@ -93,6 +94,8 @@ def test_fit_recovers_the_parameters_it_was_given():
     assert fitted.c_gd == pytest.approx(40e-15)
     assert fitted.c_gs == pytest.approx(1.16e-12)
     assert fitted.gm_pass == pytest.approx(0.09)
+    assert fitted.gds_pass == pytest.approx(0.0075)
+    assert fitted.gds21 == pytest.approx(0.0005)
     assert fitted.c_rest[("fbi", "fbi")] == pytest.approx(50e-15)
     assert max(abs(v) for k, v in fitted.g_rest.items()) < 1e-12
 
