@@ -26,30 +26,47 @@ corners:
 	  done; \
 	done
 
-# CORE LAYOUT
-# Magic's generators draw one cell for each device size in the list that
-# core.py writes, and core.py then places and wires them.
+# LAYOUT
+# Each block's script lists the device sizes that it places, Magic's
+# generators draw one cell for each, and the script then places and wires
+# them. The top cell places the three drawn blocks.
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-NETLISTS := ip/core.spice ip/stage1.spice ip/stage2.spice ip/divider.spice
+BLOCKS := zinlo_core zinlo_pass zinlo_bias
+SCRIPT_zinlo_core := layout/core.py
+SCRIPT_zinlo_pass := layout/pass.py
+SCRIPT_zinlo_bias := layout/bias.py
+NETLISTS_zinlo_core := ip/core.spice ip/stage1.spice ip/stage2.spice ip/divider.spice
+NETLISTS_zinlo_pass := ip/pass.spice
+NETLISTS_zinlo_bias := ip/bias.spice
 
-layout: build/layout/zinlo_core.gds
+layout: $(BLOCKS:%=build/layout/%.gds) build/layout/zinlo.gds build/layout/zinlo.lef
 
-build/layout/devices.txt: layout/core.py $(NETLISTS)
-	$(PYTHON_EXE) layout/core.py devices
+define BLOCK_RULES
+build/layout/$(1).devices: $$(SCRIPT_$(1)) layout/common.py $$(NETLISTS_$(1))
+	$$(PYTHON_EXE) $$(SCRIPT_$(1)) devices
 
-build/layout/devices.done: build/layout/devices.txt layout/devices.tcl
-	rm -rf build/layout/devices
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl < /dev/null > build/layout/devices.log 2>&1
-	touch $@
+build/layout/$(1).done: build/layout/$(1).devices layout/devices.tcl
+	DEVICE_LIST=$$< magic -dnull -noconsole -rcfile $$(MAGICRC) layout/devices.tcl < /dev/null > build/layout/$(1).magic.log 2>&1
+	touch $$@
 
-build/layout/zinlo_core.gds: build/layout/devices.done layout/core.py $(NETLISTS)
-	$(PYTHON_EXE) layout/core.py
+build/layout/$(1).gds: build/layout/$(1).done $$(SCRIPT_$(1)) layout/common.py $$(NETLISTS_$(1))
+	$$(PYTHON_EXE) $$(SCRIPT_$(1))
+endef
+$(foreach block,$(BLOCKS),$(eval $(call BLOCK_RULES,$(block))))
 
-picture: doc/core_layout.png
+build/layout/zinlo.gds: $(BLOCKS:%=build/layout/%.gds) layout/zinlo.py layout/common.py
+	$(PYTHON_EXE) layout/zinlo.py
 
-doc/core_layout.png: build/layout/zinlo_core.gds layout/picture.py
-	$(PYTHON_EXE) layout/picture.py $< $@ 1200 800
+build/layout/zinlo.lef: build/layout/zinlo.gds layout/lef.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl < /dev/null > build/layout/zinlo.lef.log 2>&1
+	@grep -q "^END zinlo" $@ || { echo "Magic wrote no LEF for zinlo, see build/layout/zinlo.lef.log"; exit 1; }
+
+picture: doc/zinlo_layout.png
+
+doc/zinlo_layout.png: build/layout/zinlo.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@ 1200 1000
 
 # the passives crossed against the transistors, at both supply ends, outside CI
 CROSSINGS := ff_rchigh_cold ff_rchigh_hot ss_rclow_cold ss_rclow_hot

@@ -1,5 +1,5 @@
-# Each line of the list is: cell generator key value ...
-set list [open build/layout/devices.txt]
+# Each line of the list in DEVICE_LIST is: cell generator key value ...
+set list [open $env(DEVICE_LIST)]
 set lines [split [read $list] "\n"]
 close $list
 file mkdir build/layout/devices
