@@ -3,6 +3,10 @@ ZINLO bias block bench
 .param tramp=1u lpmstart=0
 .param tlpm={tramp+40u}
 
+* Trapezoidal steps ring on the unit currents, 14% up and down from one step
+* to the next at ss_cold in low-power mode, so a start-up read at 5% never ends.
+.option method=gear
+
 * SUPPLY
 * The block takes vin through vmeas, so ibias leaves out the loads.
 vsup sup 0 pwl(0 0 {tramp} {vdd})
@@ -42,7 +46,6 @@ vsourceload ploaddrain sup -0.6
 .control
 set num_threads=1
 save vsinkdrain#branch vsourcedrain#branch vmeas#branch v(sup) v(nsink) v(psource)
-save @m.xdut.xstart_pullup.msky130_fd_pr__pfet_01v8[id]
 
 * FAST RAMP, FAST MODE, THEN LOW-POWER MODE
 tran 10n 81u 0 50n uic
@@ -56,7 +59,6 @@ let iup = vsourcedrain#branch
 let ibias = vmeas#branch
 let vds = v(nsink)
 let vsd = v(sup) - v(psource)
-let istartup = @m.xdut.xstart_pullup.msky130_fd_pr__pfet_01v8[id]
 
 * settled windows, 4 us before each mode's end
 meas tran iu_fast avg iu from=$&fast_from to=$&fast_to
@@ -65,7 +67,6 @@ meas tran iup_fast avg iup from=$&fast_from to=$&fast_to
 meas tran iup_lp avg iup from=$&lp_from to=$&lp_to
 meas tran ibias_fast avg ibias from=$&fast_from to=$&fast_to
 meas tran ibias_lp avg ibias from=$&lp_from to=$&lp_to
-meas tran istartup_fast avg istartup from=$&fast_from to=$&fast_to
 
 meas tran vds_fast min vds from=$&fast_from to=$&fast_to
 meas tran vds_lp min vds from=$&lp_from to=$&lp_to
@@ -109,7 +110,6 @@ end
 
 let ibias_fast_ua = ibias_fast * 1e6
 let ibias_lp_ua = ibias_lp * 1e6
-let istartup_ua = istartup_fast * 1e6
 let startup_us = (tsettle - tr) * 1e6
 if startup_us < 0
   let startup_us = 0
@@ -127,8 +127,8 @@ echo "nsink_vds_max_v = $&nsink_vds_max_v"
 echo "psrc_vsd_max_v = $&psrc_vsd_max_v"
 echo "ibias_fast_ua = $&ibias_fast_ua"
 echo "ibias_lp_ua = $&ibias_lp_ua"
-echo "istartup_ua = $&istartup_ua"
 echo "startup_us = $&startup_us"
+set worst_startup = "$&startup_us"
 
 * START-UP IN LOW-POWER MODE AND ON THE SLOW RAMP
 * Each run settles against the current of the first run in its mode, so a
@@ -180,6 +180,13 @@ foreach case 1 2 3
   end
   echo "startup_{$label}_us = $&startup"
   echo "vin_up_{$label}_v = $&vin_settled"
+  let former = $worst_startup
+  if startup gt former
+    set worst_startup = "$&startup"
+  end
 end
+
+* WORST START-UP
+echo "startup_worst_us = $worst_startup"
 .endc
 .end

@@ -8,9 +8,18 @@ xcore_pmirror ncore pcore vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.1
 xcore_ndiode ncore ncore vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * four units, about 53 mV across the resistor at tt
 xcore_nratio pcore ncore degen vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=4 mult=4
-* two 109 kOhm units, 0.24 uA in each branch
-xcore_r1 degen core_r1 vss sky130_fd_pr__res_high_po w=1 l=335
-xcore_r2 core_r1 vss vss sky130_fd_pr__res_high_po w=1 l=335
+* 218 kOhm in ten units of the 1.41 um model, as drawn, 0.24 uA in each
+* branch. l=93.62 gives the leg currents of the former 1 um pair at tt.
+xcore_r1 degen core_r1 vss sky130_fd_pr__res_high_po_1p41 l=93.62
+xcore_r2 core_r1 core_r2 vss sky130_fd_pr__res_high_po_1p41 l=93.62
+xcore_r3 core_r2 core_r3 vss sky130_fd_pr__res_high_po_1p41 l=93.62
+xcore_r4 core_r3 core_r4 vss sky130_fd_pr__res_high_po_1p41 l=93.62
+xcore_r5 core_r4 core_r5 vss sky130_fd_pr__res_high_po_1p41 l=93.62
+xcore_r6 core_r5 core_r6 vss sky130_fd_pr__res_high_po_1p41 l=93.62
+xcore_r7 core_r6 core_r7 vss sky130_fd_pr__res_high_po_1p41 l=93.62
+xcore_r8 core_r7 core_r8 vss sky130_fd_pr__res_high_po_1p41 l=93.62
+xcore_r9 core_r8 core_r9 vss sky130_fd_pr__res_high_po_1p41 l=93.62
+xcore_r10 core_r9 vss vss sky130_fd_pr__res_high_po_1p41 l=93.62
 
 * START-UP
 * The pull-up stays at l=16 because l=20 sits on a model bin edge that stops
@@ -65,8 +74,13 @@ xnc_replica nc nc nc_source vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 
 xnc_replicalp nc_low nc nc_source vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=7 mult=7
 xnc_switchlp nc lowpower_slow nc_low vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* 132 kOhm, 0.26 V at tt
-xnc_r1 nc_source vss vss sky130_fd_pr__res_high_po w=1 l=405
+* 132 kOhm, 0.26 V at tt, in six units of the 1.41 um model
+xnc_r1 nc_source nc_r1 vss sky130_fd_pr__res_high_po_1p41 l=94.27
+xnc_r2 nc_r1 nc_r2 vss sky130_fd_pr__res_high_po_1p41 l=94.27
+xnc_r3 nc_r2 nc_r3 vss sky130_fd_pr__res_high_po_1p41 l=94.27
+xnc_r4 nc_r3 nc_r4 vss sky130_fd_pr__res_high_po_1p41 l=94.27
+xnc_r5 nc_r4 nc_r5 vss sky130_fd_pr__res_high_po_1p41 l=94.27
+xnc_r6 nc_r5 vss vss sky130_fd_pr__res_high_po_1p41 l=94.27
 
 * PC LEG
 xpc_copy pc ncore vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=8 mult=8
@@ -75,7 +89,20 @@ xpc_replicalp pc_low pc pc_source vin sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad
 * pc falls to 0.18 V at ss_cold, so an nfet alone switches there
 xpc_switchlp pc lowpower_slow pc_low vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-xpc_r1 vin pc_source vss sky130_fd_pr__res_high_po w=1 l=405
+* 132 kOhm in six units, as for nc
+xpc_r1 vin pc_r1 vss sky130_fd_pr__res_high_po_1p41 l=94.27
+xpc_r2 pc_r1 pc_r2 vss sky130_fd_pr__res_high_po_1p41 l=94.27
+xpc_r3 pc_r2 pc_r3 vss sky130_fd_pr__res_high_po_1p41 l=94.27
+xpc_r4 pc_r3 pc_r4 vss sky130_fd_pr__res_high_po_1p41 l=94.27
+xpc_r5 pc_r4 pc_r5 vss sky130_fd_pr__res_high_po_1p41 l=94.27
+xpc_r6 pc_r5 pc_source vss sky130_fd_pr__res_high_po_1p41 l=94.27
+
+* RESISTOR DUMMIES
+* one at each end of each resistor's units, shorted to vss
+xres_dummy1 vss vss vss sky130_fd_pr__res_high_po_1p41 l=93.62
+xres_dummy2 vss vss vss sky130_fd_pr__res_high_po_1p41 l=93.62
+xres_dummy3 vss vss vss sky130_fd_pr__res_high_po_1p41 l=94.27
+xres_dummy4 vss vss vss sky130_fd_pr__res_high_po_1p41 l=94.27
 
 * MODE INVERTERS
 * small, each drives the next inverter
@@ -98,11 +125,4 @@ xslow_n lowpower_slow lpm_inverted vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xslow_p lowpower_slow lpm_inverted slow_source vin sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xslow_source slow_source pcore vin vin sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xslow_cap lowpower_slow vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-
-* WIRE LOADS
-cw_nb nb vss 50f
-cw_nc nc vss 40f
-cw_pb pb vss 50f
-cw_pc pc vss 40f
-cw_ffon ffon vss 30f
 .ends zinlo_bias
