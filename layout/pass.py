@@ -1,0 +1,367 @@
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from common import BUILD, Drawing, fet_cell, flatten, read_spice, write_device_list
+
+# DEVICE SIZES
+# w and l in um and m as in ip/pass.spice
+SIZES = {
+    "xmpass": ("pfet_01v8", 10, 0.18, 80),
+    "xm21a": ("nfet_01v8", 4, 0.5, 18),
+    "xm21b": ("nfet_01v8", 4, 0.5, 2),
+    "xsw21": ("nfet_01v8", 4, 0.15, 1),
+}
+
+# NETS
+# drain, gate, source and body of each device as drawn
+NETS = {
+    "xmpass": ("vout", "pg", "vin", "vin"),
+    "xm21a": ("vout", "n1", "vss", "vss"),
+    "xm21b": ("vout", "n1", "s21", "vss"),
+    "xsw21": ("s21", "ffon", "vss", "vss"),
+}
+PORTS = "vin vss pg n1 vout ffon".split()
+
+# PLACEMENT
+# The pass fingers are two rows turned on their side, one above the pg spine
+# and one below, so the strips run from the core's side and the array is tall
+# and narrow along the edge that the straps leave by. M21 and its switch sit
+# in one row under the array, the switch nearest the core.
+PASS_ROWS = 2
+M21_ROW = ["xsw21", "xm21b", "xm21a"]
+M21_BANDS = ["vss", "s21", "vout"]  # met2 bands up the M21 strips, bottom to top
+
+# GEOMETRY
+PIN = 800
+RING_LEFT = 1200
+RING_WIDTH = 450
+RING_CLEARANCE = 1000
+SPINE_GAP = 1200
+SPINE_WIDTH = 400
+BAND_GAP = 400
+BLOCK_GAP = 1500
+SEGMENT_GAP = 600
+NOTCH = 400
+STRIP_MET1 = 260  # widened under via1
+STRIP_MET2 = 280
+M21_BAND_GAP = 300
+RING_STACK = 2000
+STUB = 320
+
+# BUDGETS
+TECH_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__max.tlef"
+LEF_NAMES = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4",
+             "mcon": "mcon", "via1": "via", "via2": "via2", "via3": "via3"}
+BUDGET_OHM = 0.1
+BUDGET_MA = 40
+
+
+# NETLIST
+def check_netlist(devices):
+    """The tables above against ip/pass.spice, so that a size or a net changed in one place only stops the build."""
+    problems = [f"{name} is in ip/pass.spice but not drawn" for name in devices if name not in SIZES]
+    for name, (model, w, l, m) in SIZES.items():
+        if name not in devices:
+            problems.append(f"{name} is drawn but not in ip/pass.spice")
+            continue
+        drawn, nets, values = devices[name]
+        wanted = (drawn, float(values.get("w", 0)), float(values.get("l", 0)), float(values.get("m", 1)))
+        if wanted != (model, w, l, m):
+            problems.append(f"{name} is {wanted} in ip/pass.spice and {(model, w, l, m)} here")
+        if float(values.get("mult", 1)) != m:
+            problems.append(f"{name} has mult {values.get('mult', 1)} and m {m:g}")
+        if tuple(nets) != NETS[name]:
+            problems.append(f"{name} is on {tuple(nets)} in ip/pass.spice and on {NETS[name]} here")
+    if SIZES["xmpass"][3] % PASS_ROWS:
+        problems.append(f"{SIZES['xmpass'][3]} pass fingers do not share out into {PASS_ROWS} rows")
+    if problems:
+        sys.exit("layout/pass.py: " + "; ".join(problems))
+
+
+def cell_of(name):
+    model, w, l, m = SIZES[name]
+    fingers = m // PASS_ROWS if name == "xmpass" else m
+    return fet_cell(model, w, l, fingers)
+
+
+def strip_nets(name, count):
+    """Source first, then drain, and so on across the strips of one row."""
+    drain, _, source, _ = NETS[name]
+    return [source if index % 2 == 0 else drain for index in range(count)]
+
+
+def kit_values():
+    """Sheet and cut resistance and DC current limits from the kit's tech LEF at its high corner."""
+    path = Path(os.environ.get("PDK_ROOT", "")) / TECH_LEF
+    if not path.exists():
+        sys.exit(f"layout/pass.py: {path} is missing, so the strap budget can't be counted")
+    values, layer = {}, None
+    for line in path.read_text().splitlines():
+        words = line.split("#")[0].split()
+        if words[:1] == ["LAYER"] and len(words) == 2:
+            layer = values.setdefault(words[1], {})
+        elif words[:1] == ["END"]:
+            layer = None
+        elif layer is not None and words[:2] == ["RESISTANCE", "RPERSQ"]:
+            layer["ohm"] = float(words[2])
+        elif layer is not None and words[:1] == ["RESISTANCE"]:
+            layer["ohm"] = float(words[1])
+        elif layer is not None and words[:2] == ["DCCURRENTDENSITY", "AVERAGE"]:
+            layer["ma"] = float(words[2])
+    kit = {}
+    for name, lef in LEF_NAMES.items():
+        if "ohm" not in values.get(lef, {}) or (name != "li" and "ma" not in values[lef]):
+            sys.exit(f"layout/pass.py: {path} gives no resistance or current limit for {lef}")
+        kit[name] = values[lef]
+    return kit
+
+
+# DRAWING
+class Pass(Drawing):
+    def __init__(self):
+        super().__init__("zinlo_pass", "layout/pass.py")
+        self.strips = {"vin": [], "vout": []}  # fingers, cuts by level, length and via2 run of each pass strip
+        self.cut_totals = {"vin": {}, "vout": {}}
+        self.pins = set()
+
+    def tally(self, net, cut, count):
+        self.cut_totals[net][cut] = self.cut_totals[net].get(cut, 0) + count
+
+    def pass_rows(self, x, y):
+        """The pass fingers from (x, y) upwards. Returns the diffusion of each row, the gate pads on each side and the rows' outline."""
+        spec = cell_of("xmpass")
+        cell = self.cell(spec)
+        turned = db.Trans(1, False, 0, 0) * cell.bbox()
+        rows, left_pads, right_pads, outline = [], [], [], db.Box()
+        for _ in range(PASS_ROWS):
+            move = self.place(cell, x - turned.left, y - turned.bottom, rotation=1)
+            outline += move * cell.bbox()
+            diffusion = self.shapes_of(cell, "diff", move)[0]
+            metal = self.shapes_of(cell, "met1", move)
+            strips = sorted((shape for shape in metal if shape.left == diffusion.left and shape.right == diffusion.right),
+                            key=lambda shape: shape.bottom)
+            left_pads += [shape for shape in metal if shape.right < diffusion.left]
+            right_pads += [shape for shape in metal if shape.left > diffusion.right]
+            if len(strips) != spec[2]["nf"] + 1:
+                self.fail(f"{spec[0]} has {len(strips)} source and drain strips for {spec[2]['nf']} fingers")
+            contacts = self.shapes_of(cell, "mcon", move)
+            rows.append(diffusion)
+            nets = strip_nets("xmpass", len(strips))
+            for index, (strip, net) in enumerate(zip(strips, nets)):
+                fingers = 1 if index in (0, len(strips) - 1) else 2
+                mcons = sum(1 for cut in contacts if strip.contains(cut.center()))
+                self.pass_strip(strip, net, fingers, mcons, diffusion)
+            y += turned.height() + SPINE_GAP
+        return rows, left_pads, right_pads, outline
+
+    def pass_strip(self, strip, net, fingers, mcons, diffusion):
+        """met1 and met2 along a strip with via1 all the way, and via2 where the strip runs under its own net's band."""
+        middle_y = strip.center().y
+        middle_x = diffusion.center().x
+        self.box("met1", strip.left, middle_y - STRIP_MET1 / 2, strip.right, middle_y + STRIP_MET1 / 2)
+        self.box("met2", strip.left, middle_y - STRIP_MET2 / 2, strip.right, middle_y + STRIP_MET2 / 2)
+        via1 = self.cut_line("via1", strip.left, middle_y - STRIP_MET1 / 2, strip.right, middle_y + STRIP_MET1 / 2)
+        if net == "vin":
+            band = (strip.left, middle_x - BAND_GAP / 2)
+        else:
+            band = (middle_x + BAND_GAP / 2, strip.right)
+        via2 = self.cut_line("via2", band[0], middle_y - STRIP_MET2 / 2, band[1], middle_y + STRIP_MET2 / 2)
+        self.strips[net].append({"fingers": fingers, "mcon": mcons, "via1": via1, "via2": via2,
+                                 "length": strip.width(), "run": band[1] - band[0]})
+        self.tally(net, "mcon", mcons)
+        self.tally(net, "via1", via1)
+        self.tally(net, "via2", via2)
+
+    def m21_row(self, x, y):
+        """M21's parts and the switch from (x, y) rightwards. Returns the strips of each net, the gate pads of each device and the row's top right."""
+        strips, pads, right, top = {}, {}, x, y
+        for name in M21_ROW:
+            cell = self.cell(cell_of(name))
+            bbox = cell.bbox()
+            move = self.place(cell, x - bbox.left, y - bbox.bottom)
+            diffusion = self.shapes_of(cell, "diff", move)[0]
+            metal = self.shapes_of(cell, "met1", move)
+            row = sorted((shape for shape in metal if shape.bottom == diffusion.bottom), key=lambda shape: shape.left)
+            pads[name] = sorted((shape for shape in metal if shape.bottom > diffusion.top), key=lambda shape: shape.left)
+            if len(row) != SIZES[name][3] + 1:
+                self.fail(f"{cell_of(name)[0]} has {len(row)} source and drain strips")
+            for strip, net in zip(row, strip_nets(name, len(row))):
+                strips.setdefault(net, []).append(strip)
+            right, top = x + bbox.width(), max(top, y + bbox.height())
+            x = right + SEGMENT_GAP
+        return strips, pads, right, top
+
+    def m21_bands(self, strips):
+        """The y range of each met2 band up the M21 strips."""
+        low = min(strip.bottom for group in strips.values() for strip in group)
+        high = max(strip.top for group in strips.values() for strip in group)
+        step = (high - low - (len(M21_BANDS) - 1) * M21_BAND_GAP) / len(M21_BANDS)
+        return {net: (low + index * (step + M21_BAND_GAP), low + index * (step + M21_BAND_GAP) + step)
+                for index, net in enumerate(M21_BANDS)}
+
+    def label(self, net, layer, x, y):
+        super().label(net, layer, x, y)
+        self.pins.add(net)
+
+    def pin(self, net, bottom, top, y):
+        """A pad at the left edge from metal bottom up to top, centred on y, with its label."""
+        self.via_stack(bottom, top, 0, y - PIN / 2, PIN, y + PIN / 2)
+        self.label(net, top, PIN / 2, y)
+
+    def budget(self, kit, vin_strap, vout_strap, via3):
+        """Ohms from pin to device for vin and vout at the kit's high values, and current per cut and per um at the budget current."""
+        report, peaks = {}, {}
+        # met1 and met2 carry the current along each strip, from its via2 run out to the whole length
+        along = 1 / (STRIP_MET1 / 1000 / kit["met1"]["ohm"] + STRIP_MET2 / 1000 / kit["met2"]["ohm"])
+        for net in ("vin", "vout"):
+            total = sum(strip["fingers"] for strip in self.strips[net])
+            ohms, worst = 0.0, {}
+            for strip in self.strips[net]:
+                share = strip["fingers"] / total
+                length, run = strip["length"] / 1000, strip["run"] / 1000
+                spread = along * (length - run) ** 2 / (3 * length)
+                ohms += share ** 2 * (sum(kit[cut]["ohm"] / strip[cut] for cut in ("mcon", "via1", "via2")) + spread)
+                for cut in ("mcon", "via1", "via2"):
+                    worst[cut] = max(worst.get(cut, 0), BUDGET_MA * share / strip[cut])
+                width = (STRIP_MET1 + STRIP_MET2) / 1000
+                worst["strip"] = max(worst.get("strip", 0), BUDGET_MA * share * (1 - run / length) / width)
+            report[net] = {"strips": ohms}
+            peaks[net] = worst
+        layer, length, width, spread = vin_strap
+        report["vin"]["strap"] = kit[layer]["ohm"] * (length / width + spread)
+        peaks["vin"][layer] = BUDGET_MA / width
+        layer, length, width, spread = vout_strap
+        report["vout"]["strap"] = kit[layer]["ohm"] * (length / width + spread)
+        report["vout"]["via3"] = kit["via3"]["ohm"] / via3
+        peaks["vout"][layer] = BUDGET_MA / width
+        peaks["vout"]["via3"] = BUDGET_MA / via3
+        return report, peaks
+
+
+def main():
+    devices = flatten(read_spice(["ip/pass.spice"]), "zinlo_pass")
+    check_netlist(devices)
+    if sys.argv[1:] == ["devices"]:
+        write_device_list("zinlo_pass", [cell_of(name) for name in SIZES])
+        return
+    draw()
+
+
+def draw():
+    block = Pass()
+    kit = kit_values()
+
+    # M21 ROW
+    x_row = RING_LEFT + RING_WIDTH + RING_CLEARANCE
+    strips, pads, row_right, row_top = block.m21_row(x_row, RING_WIDTH + RING_CLEARANCE)
+    bands = block.m21_bands(strips)
+    for net, group in strips.items():
+        low, high = bands[net]
+        for strip in group:
+            middle = strip.center().x
+            block.box("met1", middle - STRIP_MET1 / 2, low, middle + STRIP_MET1 / 2, high)
+            block.cut_line("via1", middle - STRIP_MET1 / 2, low, middle + STRIP_MET1 / 2, high)
+            if net == "vout":
+                block.box("met2", middle - STRIP_MET2 / 2, low, middle + STRIP_MET2 / 2, high)
+                block.cut_line("via2", middle - STRIP_MET2 / 2, low, middle + STRIP_MET2 / 2, high)
+                block.box("met3", middle - 165, low, middle + 165, high)
+                block.cut_line("via3", middle - 165, low, middle + 165, high)
+    m21_ring = db.Box(RING_LEFT, 0, row_right + RING_CLEARANCE + RING_WIDTH, row_top + RING_CLEARANCE + RING_WIDTH)
+    block.ring("n", m21_ring, RING_WIDTH)
+
+    # vss and s21 on met2, vss tied to the ring on both sides and pinned at the left edge
+    low, high = bands["vss"]
+    block.box("met2", 0, low, m21_ring.right, high)
+    for side in (m21_ring.left, m21_ring.right - RING_WIDTH):
+        block.via_stack("li", "met2", side, low, side + RING_WIDTH, high)
+    block.pin("vss", "met2", "met3", (low + high) / 2)
+    if "s21" in strips:
+        low, high = bands["s21"]
+        block.box("met2", min(strip.left for strip in strips["s21"]) - 100, low, max(strip.right for strip in strips["s21"]) + 100, high)
+
+    # n1 across the M21 pads, up to met2 at its left end and out to the core's side; ffon on met1 beside it
+    gates = sorted((pad for name in M21_ROW if NETS[name][1] == "n1" for pad in pads[name]), key=lambda pad: pad.left)
+    block.box("met1", gates[0].left, gates[0].bottom, gates[-1].right, gates[0].top)
+    switch = pads["xsw21"][0]
+    y_ffon = switch.center().y
+    y_n1 = y_ffon + PIN + 400
+    stub = gates[0].center().x
+    block.box("met1", stub - STUB / 2, gates[0].bottom, stub + STUB / 2, y_n1 + STUB / 2)
+    block.via_stack("met1", "met2", stub - STUB / 2, y_n1 - STUB / 2, stub + STUB / 2, y_n1 + STUB / 2)
+    block.box("met2", 0, y_n1 - 150, stub + STUB / 2, y_n1 + 150)
+    block.pin("n1", "met2", "met3", y_n1)
+    block.box("met1", 0, switch.bottom, switch.right, switch.top)
+    block.pin("ffon", "met1", "met3", y_ffon)
+
+    # PASS ARRAY
+    ring_bottom = m21_ring.top + BLOCK_GAP
+    x_column = RING_LEFT + RING_WIDTH + RING_CLEARANCE
+    rows, left_pads, right_pads, outline = block.pass_rows(x_column, ring_bottom + RING_WIDTH + RING_CLEARANCE)
+    column = rows[0] + rows[-1]
+    middle_x = column.center().x
+    pass_ring = db.Box(RING_LEFT, ring_bottom, outline.right + RING_CLEARANCE + RING_WIDTH, outline.top + RING_CLEARANCE + RING_WIDTH)
+    block.ring("p", pass_ring, RING_WIDTH)
+
+    # pg comb: a bar down each side of the rows and one spine between them, out to the left edge
+    for pads in (left_pads, right_pads):
+        block.box("met1", min(pad.left for pad in pads), min(pad.bottom for pad in pads),
+                  max(pad.right for pad in pads), max(pad.top for pad in pads))
+    y_spine = (rows[0].top + rows[1].bottom) / 2
+    block.box("met1", 0, y_spine - SPINE_WIDTH / 2, max(pad.right for pad in right_pads), y_spine + SPINE_WIDTH / 2)
+    block.pin("pg", "met1", "met3", y_spine)
+
+    # vin on met3 from the left edge over the source half, around the pg pin
+    vin_right = middle_x - BAND_GAP / 2
+    notch_low, notch_high = y_spine - PIN / 2 - NOTCH, y_spine + PIN / 2 + NOTCH
+    block.box("met3", PIN + NOTCH, pass_ring.bottom, vin_right, pass_ring.top)
+    block.box("met3", 0, pass_ring.bottom, PIN + NOTCH, notch_low)
+    block.box("met3", 0, notch_high, PIN + NOTCH, pass_ring.top)
+    block.label("vin", "met3", PIN / 2, (pass_ring.top + notch_high) / 2)
+
+    # the vin ring tied to the strap on its left side, clear of the spine
+    stacks = 0
+    y = pass_ring.bottom + RING_WIDTH
+    while y + RING_STACK <= pass_ring.top - RING_WIDTH:
+        if y + RING_STACK < y_spine - 1500 or y > y_spine + 1500:
+            block.via_stack("li", "met3", pass_ring.left, y, pass_ring.left + RING_WIDTH, y + RING_STACK)
+            stacks += 1
+        y += 2 * RING_STACK
+
+    # vout on met3 over the drain half, up to one met4 plate over the whole block
+    vout_band = db.Box(int(middle_x + BAND_GAP / 2), column.bottom, column.right, column.top)
+    block.box("met3", vout_band.left, vout_band.bottom, vout_band.right, vout_band.top)
+    via3 = block.cuts("via3", vout_band.left, vout_band.bottom, vout_band.right, vout_band.top)
+    block.tally("vout", "via3", via3)
+    block.box("met4", 0, pass_ring.bottom, pass_ring.right, pass_ring.top)
+    block.box("met4", 0, m21_ring.bottom, m21_ring.right, pass_ring.bottom)
+    block.label("vout", "met4", PIN / 2, (pass_ring.bottom + notch_low) / 2)
+
+    # BUDGETS
+    # The pin is the whole left edge of each strap. Each strap runs to the
+    # diffusion and then sinks its current evenly into the strips across the
+    # rest of its run, which counts a third of those squares.
+    vin_height = pass_ring.height() - (notch_high - notch_low)
+    vin_strap = ("met3", column.left / 1000, vin_height / 1000, (vin_right - column.left) / 3 / pass_ring.height())
+    vout_strap = ("met4", vout_band.left / 1000, vout_band.height() / 1000, vout_band.width() / 3 / vout_band.height())
+    report, peaks = block.budget(kit, vin_strap, vout_strap, via3)
+    for net in ("vin", "vout"):
+        counts = ", ".join(f"{cut} {count}" for cut, count in block.cut_totals[net].items())
+        strap = vin_strap if net == "vin" else vout_strap
+        ohms = sum(report[net].values())
+        parts = ", ".join(f"{part} {value * 1000:.1f}" for part, value in report[net].items())
+        print(f"{net}: {len(block.strips[net])} strips; cuts {counts}; {strap[0]} strap {strap[1]:.2f} um long and {strap[2]:.2f} um wide")
+        print(f"{net}: {ohms * 1000:.1f} mOhm from pin to device ({parts}), budget {BUDGET_OHM * 1000:g}"
+              + ("" if ohms <= BUDGET_OHM else ", OVER BUDGET"))
+        limits = ", ".join(f"{part} {value:.3f} of {kit[part if part != 'strip' else 'met1']['ma']:g}" for part, value in peaks[net].items())
+        print(f"{net}: at {BUDGET_MA} mA, mA per cut or per um at the busiest: {limits}")
+    print(f"vin ring: {stacks} stacks from li to met3")
+    if block.pins != set(PORTS):
+        block.fail(f"the labels {sorted(block.pins)} are not the ports {PORTS}")
+    block.write(BUILD / "zinlo_pass.gds")
+
+
+if __name__ == "__main__":
+    main()
