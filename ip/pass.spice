@@ -10,7 +10,7 @@ xmpass vout pg vin vin sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=80 mult=80 ad=2.9 a
 * light-load margin in both modes
 xm21a vout n1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=18 mult=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * fast-mode part, enabled by ffon, 2/3 of the input device. Two units instead
-* of four save 5 uA of iq_fast and cost 0.03 degrees at the output break.
+* of four save 5 uA of iq_fast and cost about 0.1 degree at the output break.
 xm21b vout n1 s21 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsw21 s21 ffon vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -26,8 +26,8 @@ NETS = {
     "zinlo_pass": ["vin", "vss", "pg", "n1", "vout", "ffon"],
 }
 JOINED = {"fbi": "fb"}  # the core's tap and stage-1 input are one net in the macro
-PINS = {"vin": "zinlo_pass", "vss": "zinlo_pass", "vout": "zinlo_pass", "vref": "zinlo_core", "lpm": "zinlo_bias"}
-METALS = ["met3", "met4"]
+PINS = {"vin": "zinlo_pass", "vss": "zinlo_pass", "vout": "zinlo_pass", "lpm": "zinlo_bias"}
+EDGE = ["vref"]  # carried on its track out to the macro's left edge, where its pin is
 
 
 class Pin:
@@ -115,7 +115,7 @@ def main():
     for name, names in NETS.items():
         for net in names:
             ends.setdefault(JOINED.get(net, net), []).append(name)
-    nets = sorted(net for net, found in ends.items() if len(found) > 1)
+    nets = sorted(net for net, found in ends.items() if len(found) > 1 or net in EDGE)
     channel = 2 * CHANNEL_GAP + (len(nets) - 1) * TRACK_PITCH
     core_box = core.bbox()
     tracks = {net: core_box.bottom - CHANNEL_GAP - index * TRACK_PITCH for index, net in enumerate(nets)}
@@ -189,8 +189,12 @@ def main():
             top.fail(f"the {net} pin of {name} is on {pin.layer}; the top cell joins met3 and met4 pins only")
         top.box("met3", x - DROP_WIDTH / 2, low, x + DROP_WIDTH / 2, high)
         top.cuts("via3", x - DROP_WIDTH / 2, y_track - TRACK_WIDTH / 2, x + DROP_WIDTH / 2, y_track + TRACK_WIDTH / 2)
+    left = min((moves[name] * cell.bbox()).left for name, cell in blocks.items())
     for net, y in tracks.items():
         xs = [x for other, _, _, x in drops if other == net]
+        if net in EDGE:
+            xs.append(left + DROP_WIDTH / 2)
+            top.label(net, "met4", left + DROP_WIDTH, y)
         top.box("met4", min(xs) - DROP_WIDTH / 2, y - TRACK_WIDTH / 2, max(xs) + DROP_WIDTH / 2, y + TRACK_WIDTH / 2)
 
     # MACRO PINS

@@ -74,6 +74,22 @@ The load_step bench ran with a 10 ns step. The deepest part of the undershoot is
 
 With 100 pF and the load rising at 0.2 mA/ns, the output falls by about t squared millivolts (t in ns) until the pass device answers, so the regulator has about 15 ns before 250 mV is spent. The booster mirror's gate node db idles at a third of a uA and, with w=1 l=0.5 copies, lagged the edge by about 12 ns. Undershoot at ss_hot and 1.6 V was 246.1 mV with the core extracted. Minimum-length copies (w=0.42 l=0.15) gave 219.6 mV but their drain conductance cut the margin at ff_hot to 45.4 degrees. Fix: w=0.42 l=0.3 copies, 217.2 mV and 48.8 degrees at ff_hot, 1.95 V.
 
+## Drawing the bias block
+
+- The bias bench's low-power start-up at ss_cold read no settling time once the resistors were rewritten. With trapezoidal steps the unit currents alternated between 0.144 and 0.193 uA from one step to the next around 0.169 uA, so they never held within 5%. Fix: the bench integrates with Gear, which gives the same averaged currents to five digits.
+- Rings of three and five transistor rows left diffusion more than 15 um from a tap, and Magic's latch-up rules (LU.2, LU.3) flagged them. Fix: at most two rows a ring.
+- At l=0.15 a two-finger device gets one gate contact at the top and one at the bottom, which the row builder cannot join. Fix: the mode inverters are drawn as single fingers.
+- The first floorplan was 292 um wide, with resistor units of about 46 um. Fix: units of about 94 um and one column of transistor rings, 146.6 x 116.8 um.
+- A load step run while the pass block's wire loads were being removed read 231.47 mV, because the shared tree had changed under it. Fix: runs that compare two netlists of one block take the other blocks from a fixed copy.
+
+## Drawing the pass block
+
+- The first drop bench held the supply at the corner's voltage and read 141.9 mV at ss_cold, a figure that says little about dropout, because the specification counts dropout where the output has fallen 1% at about 1.43 V, where the device has less drive. Fix: the bench raises the supply with 20 mA drawn until the output reaches 1.188 V. It reads 243.6 mV with pg at 12 mV, against the regulator's 243.5 mV.
+
+## Layout fault lost with the shared module
+
+The layout fault patched the row builder in layout/core.py. Once that code moved to layout/common.py, the patch no longer applied, and a fault that does not apply catches nothing. Fix: the patch now targets layout/common.py, where the same slip also reaches the bias block's rows, and lvs still fails on it.
+
 ## Bias block
 
 - A pfet of w=0.42 l=20 stopped every ss run with "Pclm is not positive". The start-up pull-up uses l=16.
