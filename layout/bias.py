@@ -3,8 +3,8 @@ import sys
 
 import klayout.db as db
 
-from common import (BUILD, COLUMN_GAP, GROUP_GAP, MIM_GAP, SPINE_WIDTH, STRAP_PITCH, RowDrawing, build_row, flatten, read_spice,
-                    snap, unit_cell, write_device_list)
+from common import (BUILD, COLUMN_GAP, GROUP_GAP, MIM_GAP, SPINE_WIDTH, STRAP_PITCH, RowDrawing, flatten, plan_rows, read_spice,
+                    snap, write_row_devices)
 
 SCRIPT = "layout/bias.py"
 NETLISTS = ["ip/bias.spice"]
@@ -141,34 +141,8 @@ class Bias(RowDrawing):
         return below, above, right, top
 
 
-def row_segments(devices, groups, counts):
-    return [(kind, [build_row(devices, SIZES, pattern, legend, kind, counts, SCRIPT) for pattern, legend in rows]) for kind, rows in groups]
-
-
-def planned(devices):
-    counts = {}
-    columns = [row_segments(devices, groups, counts) for groups in COLUMNS]
-    for name, (model, _, _, m, split) in SIZES.items():
-        if model.startswith("cap"):
-            continue
-        wanted = m * split
-        if counts.get(name, 0) != wanted:
-            sys.exit(f"{SCRIPT}: the rows hold {counts.get(name, 0)} fingers of {name}, which needs {wanted}")
-    return columns
-
-
-def device_list(devices):
-    specs = []
-    for groups in planned(devices):
-        for _, rows in groups:
-            for segments in rows:
-                specs += [segment.cell for segment in segments]
-    specs += [unit_cell(SIZES[name]) for name, _ in MIM_STACKS]
-    write_device_list("zinlo_bias", specs)
-
-
 def draw(devices):
-    columns = planned(devices)
+    columns = plan_rows(devices, SIZES, COLUMNS, SCRIPT)
     bias = Bias(devices)
     where, ends = {}, {}
     for index, groups in enumerate(columns):
@@ -253,7 +227,7 @@ def main():
     devices = flatten(read_spice(NETLISTS), "zinlo_bias")
     check_sizes(devices)
     if sys.argv[1:] == ["devices"]:
-        device_list(devices)
+        write_row_devices("zinlo_bias", plan_rows(devices, SIZES, COLUMNS, SCRIPT), SIZES, [name for name, _ in MIM_STACKS])
         return
     draw(devices)
 

@@ -554,3 +554,25 @@ class RowDrawing(Drawing):
         split = self.sizes[name][4]
         bbox = self.cell(unit_cell(self.sizes[name])).bbox()
         return split * bbox.width() + (split - 1) * 1000, split * (bbox.height() + 1000) - 1000 + MIM_GAP
+
+
+# ROW PLANS
+def plan_rows(devices, sizes, columns, script):
+    """The segments of every row of every column, once each device's fingers are all placed."""
+    counts = {}
+    planned = [[(kind, [build_row(devices, sizes, pattern, legend, kind, counts, script) for pattern, legend in rows])
+                for kind, rows in groups] for groups in columns]
+    for name, (model, _, _, m, split) in sizes.items():
+        if model.startswith("cap"):
+            continue
+        wanted = m * split
+        if counts.get(name, 0) != wanted:
+            fail(script, f"the rows hold {counts.get(name, 0)} fingers of {name}, which needs {wanted}")
+    return planned
+
+
+def write_row_devices(block, planned, sizes, mims):
+    """The device list of a block drawn in rows, with the units of its MIMs."""
+    specs = [segment.cell for groups in planned for _, rows in groups for segments in rows for segment in segments]
+    specs += [unit_cell(sizes[name]) for name in mims]
+    write_device_list(block, specs)

@@ -2,8 +2,8 @@ import sys
 
 import klayout.db as db
 
-from common import (BUILD, COLUMN_GAP, GROUP_GAP, MIM_GAP, SPINE_WIDTH, STRAP_PITCH, RowDrawing, build_row, flatten, read_spice,
-                    snap, unit_cell, write_device_list)
+from common import (BUILD, COLUMN_GAP, GROUP_GAP, MIM_GAP, SPINE_WIDTH, STRAP_PITCH, RowDrawing, flatten, plan_rows, read_spice,
+                    snap, unit_cell, write_row_devices)
 
 # DEVICE SIZES
 # w and l in um and m as in the netlists; the last column is the fingers of
@@ -129,39 +129,13 @@ def main():
     devices = flatten(read_spice(netlists), "zinlo_core")
     check_sizes(devices)
     if sys.argv[1:] == ["devices"]:
-        device_list(devices)
+        write_row_devices("zinlo_core", plan_rows(devices, SIZES, COLUMNS, SCRIPT), SIZES, [name for name, _ in MIM_STACKS])
         return
     draw(devices)
 
 
-def row_segments(devices, groups, counts):
-    return [(kind, [build_row(devices, SIZES, pattern, legend, kind, counts, SCRIPT) for pattern, legend in rows]) for kind, rows in groups]
-
-
-def planned(devices):
-    counts = {}
-    columns = [row_segments(devices, groups, counts) for groups in COLUMNS]
-    for name, (model, _, _, m, split) in SIZES.items():
-        if model.startswith("cap"):
-            continue
-        wanted = m * split
-        if counts.get(name, 0) != wanted:
-            sys.exit(f"layout/core.py: the rows hold {counts.get(name, 0)} fingers of {name}, which needs {wanted}")
-    return columns
-
-
-def device_list(devices):
-    specs = []
-    for groups in planned(devices):
-        for _, rows in groups:
-            for segments in rows:
-                specs += [segment.cell for segment in segments]
-    specs += [device_cell(name) for name, _ in MIM_STACKS]
-    write_device_list("zinlo_core", specs)
-
-
 def draw(devices):
-    columns = planned(devices)
+    columns = plan_rows(devices, SIZES, COLUMNS, SCRIPT)
     core = RowDrawing("zinlo_core", SCRIPT, devices, SIZES, PORTS)
     where = {}
     for index, groups in enumerate(columns):

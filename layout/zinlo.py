@@ -1,5 +1,3 @@
-import sys
-
 import klayout.db as db
 
 from common import BUILD, LAYERS, Drawing, snap
