@@ -3,7 +3,7 @@ import sys
 
 import klayout.db as db
 
-from common import (BUILD, COLUMN_GAP, GROUP_GAP, MIM_GAP, SPINE_WIDTH, STRAP_PITCH, RowDrawing, flatten, plan_rows, read_spice,
+from common import (BUILD, COLUMN_GAP, GROUP_GAP, MIM_GAP, RowDrawing, flatten, plan_rows, read_spice,
                     snap, write_row_devices)
 
 SCRIPT = "layout/bias.py"
@@ -184,18 +184,7 @@ def draw(devices):
         keep_out.append(db.Box(snap(left), snap(height + GROUP_GAP + MIM_GAP), snap(left + width), snap(height + GROUP_GAP + stack_height)))
 
     # STRAPS BETWEEN FIELDS
-    y = 1000
-    for net in sorted({net for _, net in bias.spines}):
-        found = sorted(column for column, other in bias.spines if other == net)
-        if len(found) < 2:
-            continue
-        x_from, x_to = bias.spines[found[0], net][0] - 200, bias.spines[found[-1], net][0] + 200
-        while any(abs(y - other) < STRAP_PITCH for other in used) or any(
-                box.overlaps(db.Box(snap(x_from), snap(y - 1000), snap(x_to), snap(y + 1000))) for box in keep_out):
-            y += STRAP_PITCH
-        bias.strap(net, y, x_from, x_to, found)
-        used.append(y)
-        y += STRAP_PITCH
+    bias.join_fields(used, keep_out)
 
     # PINS
     # Each port's last spine runs up to the top edge, which faces the core, and
@@ -212,11 +201,7 @@ def draw(devices):
             spine[1] = bottom + 200
             bias.label(net, "met3", spine[0], bottom + 500)
 
-    # A spine under a MIM would short to its bottom plate.
-    for (column, net), (x, low, high) in bias.spines.items():
-        spine = db.Box(snap(x - SPINE_WIDTH / 2), snap(low - 500), snap(x + SPINE_WIDTH / 2), snap(high + 500))
-        if any(spine.overlaps(box.enlarged(500, 500)) for box in keep_out):
-            sys.exit(f"{SCRIPT}: the spine of {net} right of column {column} runs under a MIM; move the MIM")
+    bias.check_spines(keep_out)
 
     bias.draw_tracks()
     bias.draw_spines()

@@ -494,6 +494,29 @@ class RowDrawing(Drawing):
             middle, half = (low + high) / 2, max((high - low) / 2 + 200, 500)
             self.box("met3", x - SPINE_WIDTH / 2, middle - half, x + SPINE_WIDTH / 2, middle + half)
 
+    def join_fields(self, used, keep_out):
+        """A strap on metal 4 for each net whose spines stand in more than one field, at the lowest
+        height clear of the straps in used and of the MIMs in keep_out."""
+        y = 1000
+        for net in sorted({net for _, net in self.spines}):
+            found = sorted(column for column, other in self.spines if other == net)
+            if len(found) < 2:
+                continue
+            x_from, x_to = self.spines[found[0], net][0] - 200, self.spines[found[-1], net][0] + 200
+            while any(abs(y - other) < STRAP_PITCH for other in used) or any(
+                    box.overlaps(db.Box(snap(x_from), snap(y - 1000), snap(x_to), snap(y + 1000))) for box in keep_out):
+                y += STRAP_PITCH
+            self.strap(net, y, x_from, x_to, found)
+            used.append(y)
+            y += STRAP_PITCH
+
+    def check_spines(self, keep_out):
+        """A spine under a MIM would short to its bottom plate."""
+        for (column, net), (x, low, high) in self.spines.items():
+            spine = db.Box(snap(x - SPINE_WIDTH / 2), snap(low - 500), snap(x + SPINE_WIDTH / 2), snap(high + 500))
+            if any(spine.overlaps(box.enlarged(500, 500)) for box in keep_out):
+                self.fail(f"the spine of {net} right of column {column} runs under a MIM; move a MIM stack")
+
     def strap(self, net, y, x_from, x_to, columns):
         """A strap on metal 4 at y from x_from to x_to, with a via onto the spine of net in each of columns."""
         self.box("met4", x_from, y - STRAP_WIDTH / 2, x_to, y + STRAP_WIDTH / 2)

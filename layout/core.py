@@ -2,7 +2,7 @@ import sys
 
 import klayout.db as db
 
-from common import (BUILD, COLUMN_GAP, GROUP_GAP, MIM_GAP, SPINE_WIDTH, STRAP_PITCH, RowDrawing, flatten, plan_rows, read_spice,
+from common import (BUILD, COLUMN_GAP, GROUP_GAP, MIM_GAP, STRAP_PITCH, RowDrawing, flatten, plan_rows, read_spice,
                     snap, unit_cell, write_row_devices)
 
 # DEVICE SIZES
@@ -200,24 +200,9 @@ def draw(devices):
         sys.exit(f"layout/core.py: two MIM straps share a height; move a MIM stack {heights}")
 
     # STRAPS BETWEEN FIELDS
-    y = 1000
-    for net in sorted({net for _, net in core.spines}):
-        found = sorted(column for column, other in core.spines if other == net)
-        if len(found) < 2:
-            continue
-        x_from, x_to = core.spines[found[0], net][0] - 200, core.spines[found[-1], net][0] + 200
-        while any(abs(y - other) < STRAP_PITCH for other in used) or any(
-                box.overlaps(db.Box(snap(x_from), snap(y - 1000), snap(x_to), snap(y + 1000))) for box in keep_out):
-            y += STRAP_PITCH
-        core.strap(net, y, x_from, x_to, found)
-        used.append(y)
-        y += STRAP_PITCH
+    core.join_fields(used, keep_out)
 
-    # A spine under a MIM would short to its bottom plate.
-    for (column, net), (x, low, high) in core.spines.items():
-        spine = db.Box(snap(x - SPINE_WIDTH / 2), snap(low - 500), snap(x + SPINE_WIDTH / 2), snap(high + 500))
-        if any(spine.overlaps(box.enlarged(500, 500)) for box in keep_out):
-            sys.exit(f"layout/core.py: the spine of {net} right of column {column} runs under a MIM; move a MIM stack")
+    core.check_spines(keep_out)
 
     core.draw_tracks()
     core.draw_spines()
