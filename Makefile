@@ -14,9 +14,21 @@ regulate:
 build:
 	@for config in $(TOPS); do signoff validate $$config || exit 1; done
 
+# The configurations run side by side, so the short ones and the faults fill
+# the cores while the long runs of zinlo.toml go on. Each one's output is
+# printed whole when it ends.
+RUNS := $(TOPS:signoff/%.toml=run-%)
+
 test: build layout
-	@for config in $(TOPS); do signoff run $$config || exit 1; done
+	$(MAKE) --no-print-directory -j $(words $(RUNS)) --output-sync=target $(RUNS)
 	python3 -m pytest -q tests
+
+.PHONY: $(RUNS)
+
+# A fault's build runs make in a copy of the project, which must not join
+# this make's parallel jobs.
+$(RUNS): run-%:
+	MAKEFLAGS= MAKELEVEL= signoff run signoff/$*.toml
 
 # each bench at every corner, one at a time
 corners:
