@@ -4,10 +4,11 @@ Design review
 The plan was reviewed before design work against the specification alone, and
 the first cut was reviewed again after it changed the architecture. A second
 reading of the plan added two cases. The table keeps each finding with its fix
-and the bench that covers it. Figures are from ``signoff run
+and the bench that covers it. The figures of R1 to R21 are from ``signoff run
 signoff/zinlo.toml`` with the core extracted (capacitance only), at commit
 710d21f, worst over the five corners and both supply ends unless a corner is
-named.
+named. The review of the macro plan (R22 to R26) follows in a table of its
+own, with today's figures from the whole macro drawn.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +52,8 @@ named.
      - double injection between fb and fbi
      - loop_break at tt (``signoff sim``, not part of the run): 77.7 deg by
        double injection, 78.8 deg by inductor, 1.1 deg apart at a 0.73 MHz
-       crossing
+       crossing. The bench held no row and left the project at commit
+       d71c9fb, so this figure is not rerun.
    * - R7. Dropout is worst at ss_cold and a short pass device leaks.
      - moderate
      - L 0.18 um, W 800 um
@@ -170,3 +172,66 @@ named.
        against the netlists of their commits
      - those entries read against the netlists in ip/ at commit 710d21f; the other
        entries were not rechecked line by line
+
+Review of the macro plan
+------------------------
+
+The plan to draw the pass block, the bias block and a top cell was read
+against the design as built before any of it was drawn. Figures are from
+``signoff run signoff/zinlo.toml`` on a clean clone of commit acdf4b1, with
+all three blocks extracted (capacitance only), unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by, today's figure
+   * - R22. Drawing the pass and bias blocks breaks every device probe:
+       load_step read M21 by name, the model bench probed the pass block's
+       devices and the bias bench its start-up pull-up.
+     - serious
+     - load_step reads M21 at the pass block's vss port, the model fits the
+       pass block from its port admittances with ffon held apart, and the
+       bias bench reads its start-up from the stages' branch currents
+     - the whole run with all three blocks extracted: SIGNOFF PASS;
+       m21_peak_ua 252 to 361 uA; model_ugf 0.11 % at worst (ff_cold);
+       bias_startup 2.82 us at ss_cold in ``signoff/zinlo_bias.toml``
+   * - R23. Neither circuit fault is caught once the pass block is drawn,
+       because both patched ip/pass.spice, which the drawn block no longer
+       simulates.
+     - serious
+     - both slips are made in layout/pass.py and ip/pass.spice alike, with
+       ``make layout`` as their build, so LVS matches and the extraction
+       carries them
+     - the faults check: the half-width fingers fail dropout in
+       ``signoff/zinlo.toml``, and M21a on the switch node fails pm_lp in
+       ``signoff/zinlo_crossings.toml``
+   * - R24. Drawing the bias resistors changes their model, and the
+       estimate was 2 to 4% less bias current at the slow corners.
+     - serious
+     - the resistors are series units of res_high_po_1p41, their lengths set
+       for the leg currents at tt. In the deck that signoff loads the 1.41 um
+       model is the generic one at that width, so the corners moved by 0.3%
+       only.
+     - bias at tt: 1.93575 uA against 1.9357 before; load_step at ss_hot,
+       1.6 V: 238.28 mV before, 238.49 after the rewrite, 238.71 with the
+       bias block extracted (pass block of commit 2e26e0a); 234.8 mV today
+   * - R25. The strap budget left out the vias, and no row can see strap
+       resistance, because the extraction holds capacitance only.
+     - serious
+     - at most 0.1 ohm a side from pin to device, vias included, at the kit's
+       high values, and cuts and widths within the kit's current limits at
+       40 mA, counted in doc/pass_layout.md and printed by every build; the
+       pass block's drop row allows 4 mV for the straps
+     - vin 60.9 mohm, vout 76.5 mohm; every cut at least five times under its
+       limit at 40 mA; pass_drop 236.9 mV at ss_cold (limit 265)
+   * - R26. The gate-route budget and the margin aims pulled against each
+       other, and the aims named no lever.
+     - moderate
+     - pg wiring at most 150 fF and n1 at most 30 fF; the aims name their
+       levers and gate nothing, and each attempt is recorded
+     - pg 55.3 fF and n1 14.5 fF of wiring; undershoot 234.8, overshoot 212.0
+       mV, pm_fast 49.9 and pm_lp 50.4 deg, iq_fast 112.9 and iq_lp 28.4 uA,
+       every 5% aim met (doc/attempts/)

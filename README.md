@@ -2,7 +2,7 @@
 
 ZINLO is an output-capacitor-less LDO for a power-management chip on SKY130. It regulates 1.2 V at 0 to 20 mA from a 1.6 to 1.95 V rail over -40 to 85 C, and stays stable with 0 to 100 pF on its output. The pin lpm selects a fast mode (low) or a low-power mode (high) that drops the bias to 1/8 and limits the load to 2 mA. The full 20 mA may be drawn 2 us after lpm falls.
 
-The loop has three stages and uses active-feedback and current-reuse feedforward compensation (AFCFC), after "Output capacitor-less low-dropout regulator using active-feedback and current-reuse feedforward compensation", sections 2 and 3. Every block is hand-written SPICE on the kit's devices, simulated in ngspice. The core (both stages, the divider and the compensation capacitors) is drawn by a klayout.db script, and the regulator's runs simulate its extracted netlist.
+The loop has three stages and uses active-feedback and current-reuse feedforward compensation (AFCFC), after "Output capacitor-less low-dropout regulator using active-feedback and current-reuse feedforward compensation", sections 2 and 3. Every block is hand-written SPICE on the kit's devices, simulated in ngspice. All three leaf blocks (the core, the bias block and the pass block) are drawn by klayout.db scripts, a top cell joins them into one macro with a LEF abstract, and every row of the specification simulates the three extracted netlists.
 
 ```
                      +--------------- Cm1b (direct) -----------------+
@@ -21,93 +21,131 @@ The loop has three stages and uses active-feedback and current-reuse feedforward
 
 ## Blocks
 
-| subcircuit | file | ports | contents |
-|---|---|---|---|
-| zinlo | ip/zinlo.spice | vin vss vref lpm vout | top level, joins fb to fbi |
-| zinlo_bias | ip/bias.spice | vin vss lpm nb nc pb pc ffon | beta multiplier on res_high_po, start-up, legs of eight units with seven diode units switched in for low-power mode, mode inverters |
-| zinlo_stage1 | ip/stage1.spice | vin vss vref fbi n1 fb1 fb2 nm nb nc pb pc | folded cascode, nfet_01v8_lvt pair, tail 8 uA, fold sources 2 x 12 uA |
-| zinlo_stage2 | ip/stage2.spice | vin vss n1 nm pg vout nb nc pb pc ffon | positive-gain stage, gmff1 on nm, pull-down and pull-up boosters on pg |
-| zinlo_divider | ip/divider.spice | vout fb vss | 12 res_high_po units of 20 kOhm, 4 over 8, dummies at both ends |
-| zinlo_core | ip/core.spice | vin vss vref fb fbi vout n1 pg ffon nb nc pb pc | stage 1, stage 2, divider, Cm1a, Cm1b, Cm2, Cmp with its series resistor: the drawn cell |
-| zinlo_pass | ip/pass.spice | vin vss pg n1 vout ffon | pfet_01v8 pass device 800/0.18 um, M21 in two parts, gate-route wire load |
+| subcircuit | file | ports | contents | drawn by |
+|---|---|---|---|---|
+| zinlo | ip/zinlo.spice | vin vss vref lpm vout | top level, joins fb to fbi | layout/zinlo.py |
+| zinlo_bias | ip/bias.spice | vin vss lpm nb nc pb pc ffon | beta multiplier on res_high_po_1p41 units, start-up, legs of eight units with seven diode units switched in for low-power mode, mode inverters | layout/bias.py |
+| zinlo_stage1 | ip/stage1.spice | vin vss vref fbi n1 fb1 fb2 nm nb nc pb pc | folded cascode, nfet_01v8_lvt pair, tail 8 uA, fold sources 2 x 12 uA | in the core |
+| zinlo_stage2 | ip/stage2.spice | vin vss n1 nm pg vout nb nc pb pc ffon | positive-gain stage, gmff1 on nm, pull-down and pull-up boosters on pg | in the core |
+| zinlo_divider | ip/divider.spice | vout fb vss | 12 res_high_po units of 21 kOhm, 4 over 8, dummies at both ends | in the core |
+| zinlo_core | ip/core.spice | vin vss vref fb fbi vout n1 pg ffon nb nc pb pc | stage 1, stage 2, divider, Cm1a, Cm1b, Cm2, Cmp with its series resistor | layout/core.py |
+| zinlo_pass | ip/pass.spice | vin vss pg n1 vout ffon | pfet_01v8 pass device 800/0.18 um, M21 in two parts | layout/pass.py |
 
-The drawn core is 209.8 x 136.6 um (28662 um2) with 5434 um2 of MIM and 1713 fF of extracted wiring capacitance (commit 710d21f). `doc/core_layout.png` shows it. The pass device and its gate route stay schematic with an estimated wire load.
+The steps that the four scripts share (placing a Magic device, rows of fingers with their tracks and spines, a tap ring, a via stack, a label) live in `layout/common.py`. Magic's generators draw each device size once, from the list that each script writes.
+
+## The drawn macro
+
+| cell | size (um) | area (um2) | extracted wiring | LVS |
+|---|---|---|---|---|
+| zinlo_core | 209.8 x 140.6 | 29501 | 1714 fF | 69 devices, 13 ports |
+| zinlo_bias | 146.6 x 116.8 | 17125 | 1001 fF | 63 devices, 8 ports |
+| zinlo_pass | 23.3 x 53.1 | 1237 | 439 fF | 4 devices, 6 ports |
+| zinlo | 209.8 x 276.7 | 58039 | 3259 fF | 136 devices, 5 ports |
+
+The core sits on top. The bias block sits below it at its left edge, and the pass block, turned so that its pins face up, at its right. Every net between blocks crosses the channel between them on one met4 track, with met3 drops from the blocks' pins; the core's pins are its met3 spines, which drop straight down out of it. pg and n1 are joined at the pass block's edge, so their route belongs to the pass cell, and the divider senses vout at the pass block's vout pin, so the drop of the straps inside the pass block sits inside the loop. The macro's pins are labelled on metal: vin, vss and vout on the pass block's straps and pad, vref on its track at the macro's left edge, and lpm on the bias block's bottom edge. `make layout` has Magic write the LEF abstract `build/layout/zinlo.lef`, with vin and vout as power pins. The MIM totals 5534 um2, 5434 um2 of it in the core. `doc/zinlo_layout.png` shows the macro.
+
+The pass block's budgets are counted in `doc/pass_layout.md` (wiring from `signoff extract signoff/zinlo_pass.toml zinlo_pass`, straps by hand at the high values of the kit's tech LEF, and `python layout/pass.py` prints the same count on every build):
+
+| item | budget | drawn |
+|---|---|---|
+| pg wiring | at most 150 fF | 55.3 fF |
+| n1 wiring | at most 30 fF | 14.5 fF |
+| vin, pin to device | at most 0.1 ohm | 60.9 mohm: 1134 mcon, 1302 via1 and 504 via2 cuts, a met3 strap 42.2 um wide |
+| vout, pin to device | at most 0.1 ohm | 76.5 mohm: 1080 mcon, 1240 via1, 480 via2 and 1212 via3 cuts, a met4 plate 40.5 um wide |
+| current at 40 mA | the tech LEF's per cut and per um | every cut at least five times under its limit, strips at 0.96 of 2.8 mA/um, straps at 0.95 and 0.99 of 6.8 mA/um |
+
+The extraction holds capacitance only, so no row sees these resistances. At 20 mA the two straps drop 2.7 mV, which the pass block's drop row allows for. The top cell's own tracks carry only the bias and sense currents. The bias block's figures before and after its resistors were rewritten, and its floorplan, are in `doc/bias_layout.md`.
 
 ## Results
 
-The figures come from `signoff run signoff/zinlo.toml` at commit 710d21f, with the core extracted (capacitance only) and the bias block and pass block from their schematics. The corners are those of the lock: tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, res and cap high), ff_cold and ff_hot (1.95 V, res and cap low). The rows that move with the supply also run at 1.6 and 1.95 V at every corner.
+The figures come from `signoff run signoff/zinlo.toml` on a clean clone of commit acdf4b1, with all three blocks extracted (capacitance only). The blocks' layouts have not changed since. The corners are those of the lock: tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, res and cap high), ff_cold and ff_hot (1.95 V, res and cap low). The rows that move with the supply also run at 1.6 and 1.95 V at every corner. The aim column holds the 5% margin that we aim at on the whole macro, which gates nothing; `doc/attempts/` records the changes that reached it.
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| undershoot | at most 250 mV | 238.3 mV | ss_hot, 1.6 V | met (extracted) |
-| overshoot | at most 250 mV | 211.4 mV | ss_hot, 1.6 V | met (extracted) |
-| pm_fast | at least 45 deg | 48.9 deg | ss_cold, 1.95 V | met (extracted) |
-| pm_lp | at least 45 deg | 47.6 deg | ss_cold, 1.95 V, 2 mA, 2 pF | met (extracted) |
-| iq_fast | at most 120 uA | 118.3 uA | tt | met (core extracted) |
-| iq_lp | at most 30 uA | 28.6 uA | tt | met (core extracted) |
-| dropout | at most 300 mV | 243.5 mV | ss_cold | met (core extracted) |
-| psr | at least 40 dB | 48.1 dB | ss_hot, 1.6 V | met (core extracted) |
-| static_error | at most 2 % | 0.003 % | ff_hot, 1.6 V | met (core extracted) |
-| static_error_mismatch | at most 2 % | 0.84 % | tt, 1.95 V, sample 6 | met (core extracted) |
-| function_tt | at most 2 % | 0.003 % | tt | met (core extracted) |
-| function | at most 2 % | 0.013 % | ss_hot, 1.6 V | met (core extracted) |
-| startup | at most 2 % | 0.003 % | ff_hot, 1.6 V | met (core extracted) |
-| model_ugf | at most 20 % | 0.11 % | ff_cold | met (model against the extracted core) |
-| undershoot_150 (stretch) | at most 150 mV | 238.3 mV | ss_hot, 1.6 V | missed, gates nothing |
-| noise (stretch) | at most 100 uV | 59.2 uV | ss_hot | met (core extracted) |
+| row | limit | aim | worst | where | status |
+|---|---|---|---|---|---|
+| undershoot | at most 250 mV | 237.5 mV | 234.8 mV | ss_hot, 1.6 V | met (extracted) |
+| overshoot | at most 250 mV | 237.5 mV | 212.0 mV | ss_hot, 1.6 V | met (extracted) |
+| pm_fast | at least 45 deg | 47.3 deg | 49.9 deg | ff_hot, 1.95 V, output break, 500 uA, 100 pF | met (extracted) |
+| pm_lp | at least 45 deg | 47.3 deg | 50.4 deg | ss_cold, 1.95 V, output break, 2 mA, 2 pF | met (extracted) |
+| iq_fast | at most 120 uA | 114 uA | 112.9 uA | tt | met (extracted) |
+| iq_lp | at most 30 uA | 28.5 uA | 28.4 uA | tt | met (extracted) |
+| dropout | at most 300 mV | | 243.5 mV | ss_cold | met (extracted) |
+| psr | at least 40 dB | | 48.1 dB | ss_hot, 1.6 V | met (extracted) |
+| static_error | at most 2 % | | 0.003 % | ff_hot, 1.6 V | met (extracted) |
+| static_error_mismatch | at most 2 % | | 1.02 % | tt, 1.95 V, sample 6 | met (extracted) |
+| function_tt | at most 2 % | | 0.003 % | tt | met (extracted) |
+| function | at most 2 % | | 0.013 % | ss_hot, 1.6 V | met (extracted) |
+| startup | at most 2 % | | 0.003 % | ff_hot, 1.6 V | met (extracted) |
+| model_ugf | at most 20 % | | 0.11 % | ff_cold | met (model against the extracted blocks) |
+| undershoot_150 (stretch) | at most 150 mV | | 234.8 mV | ss_hot, 1.6 V | missed, gates nothing |
+| noise (stretch) | at most 100 uV | | 59.3 uV | ss_hot | met (extracted) |
 
-The load step runs with a 1 ns time step. Its deepest point is a dip about 20 ns wide, and the 10 ns step that the bench used before read it 17 mV low (see `doc/failures.md`). The same run also prints these figures, which no row judges:
+The specification judges iq, dropout, psr and static error on the schematic. They run here on the extracted blocks, and the extraction holds capacitance only, so their DC figures equal the schematic's.
+
+The load step runs with a 1 ns time step. Its deepest point is a dip about 20 ns wide, and the 10 ns step that the bench used before read it 17 mV low (see `doc/failures.md`). With the pass block drawn the undershoot fell from 238.3 to 233.6 mV at ss_hot, 1.6 V (`signoff sim signoff/zinlo.toml load_step`, commit dc82ae5), because the drawn gate route carries 55 fF where the schematic held an estimate of 150 fF. The same run also prints these figures, which no row judges:
 
 | figure | range over corners and supplies |
 |---|---|
 | loop crossover at 20 mA and 100 pF, fast mode (ugf_mhz) | 0.63 to 1.03 MHz |
-| loop crossover at 2 mA and 100 pF, low-power mode | 0.17 to 0.28 MHz |
-| pg slew on the rising load edge / falling load edge | 4.3 to 6.4 / 4.3 to 5.8 V/us |
-| undershoot 2 us after low-power mode ends | 134.5 to 234.4 mV |
-| peak output deviation at a mode change (mode_kick_mv) | 31.8 to 61.6 mV |
+| loop crossover at 2 mA and 100 pF, low-power mode | 0.17 to 0.29 MHz |
+| pg slew on the rising load edge / falling load edge | 4.3 to 6.5 / 4.3 to 5.8 V/us |
+| undershoot 2 us after low-power mode ends | 132.2 to 230.5 mV |
+| peak output deviation at a mode change (mode_kick_mv) | 32.1 to 63.2 mV |
 | settling within 1 % after a load edge | 0.36 to 0.68 us |
-| peak M21 current after the falling edge | 230 to 331 uA |
+| peak M21 current after the falling edge, read at the pass block's vss port | 252 to 361 uA |
 
-The loop benches break the loop at the divider tap and at the output and sweep ten loads in fast mode (0 to 20 mA, close together from 30 to 500 uA) and eight in low-power mode (0 to 2 mA), each with 0, 2, 5, 10, 30, 50 and 100 pF. pm_deg is the least margin over both breaks and every point, and ugf_mhz is the tap break's crossing at the last load with 100 pF. The output break has two valleys. One is at 100 pF and 200 to 500 uA, and the other at 2 to 5 pF and a few mA, sharp enough that 0 and 10 pF alone read 2 to 6 degrees high. `make loop-dense` reruns both benches on 22 fast-mode or 18 low-power loads by 11 capacitances (1 pF apart up to 3 pF). At commit 4801ffc, with the core extracted, at ss_cold and 1.95 V where both least margins sit, the dense grid read 48.51 degrees in fast mode (5 mA, 5 pF) against the benches' 48.84 (10 mA, 10 pF), and 47.70 degrees in low-power mode at the benches' own point (2 mA, 2 pF). An earlier dense run at commit 22d7bd1 found the light-load valley within 0.15 degrees of the grid at ss_rclow_cold and ff_cold. The dense grid was not rerun after the booster change of commit b0f97cc.
+The loop benches break the loop at the divider tap and at the output and sweep ten loads in fast mode (0 to 20 mA, close together from 30 to 500 uA) and eight in low-power mode (0 to 2 mA), each with 0, 2, 5, 10, 30, 50 and 100 pF. pm_deg is the least margin over both breaks and every point, and ugf_mhz is the tap break's crossing at the last load with 100 pF. The output break has two valleys. One is at 100 pF and 200 to 500 uA, and the other at 2 to 5 pF and a few mA, sharp enough that 0 and 10 pF alone read 2 to 6 degrees high. `make loop-dense` reruns both benches on 22 fast-mode or 18 low-power loads by 11 capacitances (1 pF apart up to 3 pF). @@DENSE
 
-`signoff run signoff/zinlo_core.toml` judges the drawn core alone. Magic DRC and the kit's KLayout deck are clean, netgen LVS matches 70 devices and 13 ports, and the open-loop gain from fbi to pg is at least 90 dB at every corner. `doc/crossings.md` has the runs with the passives crossed against the transistors, and `signoff run signoff/zinlo_crossings.toml` holds pm_fast and pm_lp at ss_rclow_cold, once the thinnest of them, to the specification's 45 degrees.
+## Configurations
+
+Each configuration in `signoff/` is run whole by CI. The top cell is never listed in `signoff/zinlo.toml`, where it would hide its children's layouts.
+
+| configuration | kind | what it judges | figures |
+|---|---|---|---|
+| zinlo.toml | models | every row of the specification on the three extracted blocks, and the half-width pass device, which dropout catches | above |
+| zinlo_core.toml | analog | the core alone: Magic DRC, the kit's KLayout deck, LVS, and the open-loop gain from fbi to pg of at least 90 dB; the cross-quad fault, which lvs catches | core_gain 103.1 dB at worst |
+| zinlo_bias.toml | analog | the bias block alone: DRC, LVS, its start-up (at most 19 us) and its unit and supply currents at tt (within 1% of those of commit 2e26e0a) | start-up 2.82 us at ss_cold, units 1.93575 and 1.94605 uA in fast mode |
+| zinlo_pass.toml | analog | the pass block alone: DRC, LVS and its drop at 20 mA with the gate at 0 V (at most 265 mV, the specification's 300 mV less the straps' 4 mV and 31 mV for the gate) | 236.9 mV at ss_cold, 159.7 mV at ff_hot |
+| zinlo_macro.toml | analog | the whole macro: DRC, LVS, the LEF against the layout, and the load step's undershoot on the whole extraction with the top cell's tracks, at tt, ss_hot and ff_cold | 235.5 mV at ss_hot (1.6 V), 132.9 mV at ff_cold |
+| zinlo_crossings.toml | models | pm_fast and pm_lp at ss_rclow_cold, the thinnest crossing of passives against transistors, and the M21 fault, which pm_lp catches | pm_fast 50.7 deg at 1.6 V and pm_lp 53.9 deg at 1.95 V; the fault reads 22.2 deg |
+
+The limits of the bias, pass and macro rows are our own, derived from the specification's budgets in each row's about text. `doc/crossings.md` has the runs with the passives crossed against the transistors.
 
 ## Model
 
 The Python model in `model/` writes the small-signal loop as built, one current equation a node, and solves it over frequency. Its nodes are fbi, fb, fb1, fb2, nm, n1, pg, pgz and vout, with the sense gate and mirror node of each booster. Its parameters are named after the circuit: gm1 (half into each fold node), the fold conductances, gmfb1 and gmfb2 with the cascodes' output conductance, the mirror, gm2 with the pole of its mirror gate, gmff1, Rz, each booster's sense gm, mirror node and output gm, the pass device's gm, gds and gate capacitances, M21's gmff2 and gds, the divider's ratio and resistance, the load, and Cm1a, Cm1b, Cm2, Cmp, Cb and Cu.
 
-The command bench `model` fits these parameters at each corner from port measurements on the extracted core. It holds every model node at the closed loop's operating point, drives one node at a time and reads the currents into the others at 10 Hz and 1 MHz. The compensation capacitors are the MIM units and wiring that the extracted netlist places between the same nets, and each MIM unit is valued by a small AC run at the corner. The schematic pass block is measured at its own ports, and device probes go only to it. What the named terms leave out stays in the model as leftover conductances and capacitances, mostly through the cascode bias net pc, which the fold nodes stir. The bench then breaks the transistor loop at the divider tap by double injection, as loop_fast does, and compares the two crossings with 100 pF at 0.1, 2 and 20 mA in fast mode and at 2 mA in low-power mode. `ugf_error_pct` is the worst of the four. Because the fit reads the same operating points that the transistor loop runs at, agreement near 0.1 % is expected. The bench also prints `ugf_*_named_mhz`, the model's crossing with the leftover couplings between nodes dropped, which stays within 0.6 % of the transistors, so the named terms alone carry the loop.
+The command bench `model` fits these parameters at each corner from port measurements on the extracted blocks. It holds every model node at the closed loop's operating point, drives one node at a time and reads the currents into the others at 10 Hz and 1 MHz. The compensation capacitors are the MIM units and wiring that the extracted netlist places between the same nets, and each MIM unit is valued by a small AC run at the corner. The pass block is measured at its own ports, with ffon held apart from the supply. Its supply column then sees the pass device alone, which splits the output's conductance between the pass device and M21, so no device of a drawn block is probed. What the named terms leave out stays in the model as leftover conductances and capacitances, mostly through the cascode bias net pc, which the fold nodes stir. The bench then breaks the transistor loop at the divider tap by double injection, as loop_fast does, and compares the two crossings with 100 pF at 0.1, 2 and 20 mA in fast mode and at 2 mA in low-power mode. `ugf_error_pct` is the worst of the four. Because the fit reads the same operating points that the transistor loop runs at, agreement near 0.1 % is expected. The bench also prints `ugf_*_named_mhz`, the model's crossing with the leftover couplings between nodes dropped, which stays within 0.6 % of the transistors (0.59 % at ff_hot), so the named terms alone carry the loop.
 
 Model against transistors, from the run above (crossing in MHz, phase margin in degrees, 100 pF, loop broken at the tap):
 
 | corner | fast, 0.1 mA | fast, 2 mA | fast, 20 mA | low-power, 2 mA | ugf_error_pct |
 |---|---|---|---|---|---|
-| tt | 0.940 / 0.940, 74.0 / 73.9 | 0.842 / 0.843, 77.7 / 77.5 | 0.818 / 0.818, 77.7 / 77.5 | 0.220 / 0.220, 75.1 / 75.1 | 0.096 |
-| ss_cold | 0.713 / 0.714, 74.1 / 74.0 | 0.661 / 0.661, 75.9 / 75.8 | 0.632 / 0.632, 75.6 / 75.5 | 0.169 / 0.169, 73.5 / 73.5 | 0.096 |
-| ss_hot | 0.761 / 0.761, 75.3 / 75.2 | 0.683 / 0.683, 79.6 / 79.5 | 0.640 / 0.641, 79.4 / 79.2 | 0.170 / 0.170, 74.4 / 74.4 | 0.100 |
-| ff_cold | 1.167 / 1.168, 71.7 / 71.6 | 1.055 / 1.056, 73.7 / 73.6 | 1.025 / 1.026, 73.5 / 73.4 | 0.285 / 0.285, 76.4 / 76.4 | 0.109 |
-| ff_hot | 1.204 / 1.204, 73.6 / 73.4 | 1.049 / 1.050, 78.9 / 78.6 | 1.019 / 1.020, 79.1 / 78.8 | 0.285 / 0.285, 75.8 / 75.8 | 0.088 |
+| tt | 0.937 / 0.937, 73.6 / 73.5 | 0.843 / 0.844, 77.5 / 77.3 | 0.820 / 0.821, 77.5 / 77.4 | 0.220 / 0.220, 75.1 / 75.1 | 0.094 |
+| ss_cold | 0.710 / 0.710, 73.8 / 73.7 | 0.660 / 0.661, 75.7 / 75.6 | 0.631 / 0.632, 75.4 / 75.3 | 0.168 / 0.168, 73.5 / 73.5 | 0.093 |
+| ss_hot | 0.756 / 0.757, 75.0 / 74.8 | 0.682 / 0.683, 79.4 / 79.3 | 0.640 / 0.640, 79.2 / 79.0 | 0.170 / 0.170, 74.3 / 74.3 | 0.097 |
+| ff_cold | 1.167 / 1.168, 71.4 / 71.2 | 1.060 / 1.061, 73.6 / 73.5 | 1.031 / 1.032, 73.4 / 73.3 | 0.285 / 0.285, 76.3 / 76.3 | 0.107 |
+| ff_hot | 1.204 / 1.204, 73.1 / 72.9 | 1.054 / 1.055, 78.7 / 78.4 | 1.025 / 1.026, 78.9 / 78.7 | 0.285 / 0.285, 75.8 / 75.8 | 0.085 |
 
 Each cell gives the model and then the transistors. The same bench gives the static errors and the noise from the model, beside the transistor benches of the same run:
 
 | corner | model noise (uV) | noise bench (uV) | model load and line error (%) | static_error (%) | model offset sigma (mV) | model mismatch error, 3 sigma (%) |
 |---|---|---|---|---|---|---|
-| tt | 53.4 | 53.6 | 0.0006 | 0.0018 / 0.0014 | 2.83 | 1.07 |
-| ss_cold | 50.1 | 50.5 | 0.0006 | 0.0011 / 0.0010 | 2.91 | 1.10 |
-| ss_hot | 58.9 | 59.2 | 0.0009 | 0.0018 / 0.0019 | 2.82 | 1.06 |
-| ff_cold | 47.7 | 47.8 | 0.0005 | 0.0014 / 0.0012 | 2.85 | 1.08 |
-| ff_hot | 55.7 | 55.8 | 0.0009 | 0.0030 / 0.0026 | 2.78 | 1.05 |
+| tt | 53.5 | 53.7 | 0.0006 | 0.0018 / 0.0014 | 2.83 | 1.07 |
+| ss_cold | 50.2 | 50.6 | 0.0006 | 0.0011 / 0.0010 | 2.91 | 1.10 |
+| ss_hot | 59.0 | 59.3 | 0.0009 | 0.0018 / 0.0019 | 2.82 | 1.06 |
+| ff_cold | 47.7 | 47.8 | 0.0005 | 0.0014 / 0.0012 | 2.85 | 1.07 |
+| ff_hot | 55.8 | 55.9 | 0.0009 | 0.0031 / 0.0026 | 2.77 | 1.05 |
 
-static_error is given at 1.6 and 1.95 V. It reads in steps of 0.0004 %, the resolution of its printed levels, so it says only that the regulation error is far below the limit. The mismatch run's worst of 30 samples is 0.84 % at tt, inside the model's 3-sigma 1.07 %. The model's offset counts threshold mismatch only, from the kit's coefficients and the drawn gate areas of the pair, the fold sources and the mirror, and the divider's ratio sigma is 0.04 %. Its noise leaves out the pass device and stage 2, which the loop gain suppresses.
+static_error is given at 1.6 and 1.95 V. It reads in steps of 0.0004 %, the resolution of its printed levels, so it says only that the regulation error is far below the limit. The mismatch run's worst of 30 samples is 1.02 % at tt, inside the model's 3-sigma 1.07 %. The model's offset counts threshold mismatch only, from the kit's coefficients and the drawn gate areas of the pair, the fold sources and the mirror, and the divider's ratio sigma is 0.04 %. Its noise leaves out the pass device and stage 2, which the loop gain suppresses.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make` | the whole regulator at typical (bench regulate), with its results |
-| `make layout` | generates the device cells with Magic and draws `build/layout/zinlo_core.gds` |
-| `make picture` | renders `doc/core_layout.png` from the drawn core |
-| `make test` | reads every configuration, draws the core, runs `signoff run` on each configuration in `signoff/`, then the Python tests |
+| `make layout` | generates the device cells with Magic, draws the core, the bias block, the pass block and the top cell in `build/layout/`, and has Magic write `build/layout/zinlo.lef` |
+| `make picture` | renders `doc/zinlo_layout.png` from the drawn macro |
+| `make test` | reads every configuration, draws the macro, runs `signoff run` on each configuration in `signoff/`, then the Python tests |
 | `make corners` | every bench at every corner, one at a time, for the record |
 | `make crossings` | the benches at the crossings of passives against transistors, outside CI |
 | `make datasheet` | runs the plot decks, writes the plots and the table of electrical characteristics for `doc/datasheet.md` from the last `signoff run signoff/zinlo.toml`, outside CI |
@@ -116,7 +154,7 @@ static_error is given at 1.6 and 1.95 V. It reads in steps of 0.0004 %, the reso
 
 The project needs `signoff`, the sign-off command installed on these machines, besides ngspice, Magic, netgen, KLayout's Python module and the SKY130 kit under `$PDK_ROOT`. It judges what the project built. Only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Python packages come from `requirements.txt` (numpy, scipy, matplotlib, pytest). `make test` ends with the Python tests in `tests/`, which cover the model, the model bench's reading of ngspice output and the datasheet's readers of waveforms and results.
 
-Three planted faults check the checks, each a patch in `tests/cases/` that signoff applies to a copy. A patch to `layout/core.py` wires the cross-quad's diagonal halves to the wrong gates, and lvs catches it. A patch to `ip/pass.spice` takes M21's always-on part from the fast-mode switch node, and the pm_lp row catches it. A patch to `ip/pass.spice` draws the pass device's fingers 5 um wide instead of 10 um, and the dropout row catches it (401.7 mV at ss_cold on a copy, run with `signoff sim` at commit 791d860). It also moves the model: at tt and 20 mA the fitted pass-device gm falls from 91.1 to 56.1 mS and the model's crossing from 0.728 to 0.713 MHz (`signoff sim signoff/zinlo.toml model --corner tt` on a patched copy and on the clean tree, both at commit 791d860, core extracted).
+Three planted faults check the checks, each a patch in `tests/cases/` that signoff applies to a copy. The layout fault patches the row builder in `layout/common.py` so that the gate stubs take their nets right to left, which wires the cross-quad's diagonal halves to the wrong gates, and lvs catches it in `signoff/zinlo_core.toml`. The two circuit faults are slips in the pass block, made in `layout/pass.py` and `ip/pass.spice` alike, so LVS still matches and the extraction carries them, with `make layout` as their build. One takes M21's always-on part from the fast-mode switch node, and pm_lp catches it in `signoff/zinlo_crossings.toml`, where it reruns two loop_lp runs instead of the ten of `signoff/zinlo.toml`. The other draws the pass fingers 5 um wide instead of 10 um, and dropout catches it in `signoff/zinlo.toml`. On the drawn block it reads 395.3 mV of drop at ss_cold (`signoff sim signoff/zinlo_pass.toml pass_drop` on a patched copy). It also moves the model: at tt and 20 mA the fitted pass-device gm falls from 91.1 to 56.1 mS and the model's crossing from 0.820 to 0.798 MHz (`signoff sim signoff/zinlo.toml model --corner tt` on a patched copy and on the clean tree, both at commit 855e1f0, all three blocks extracted).
 
 ## Changes to the plan
 
@@ -127,10 +165,15 @@ The plan's blocks and budgets are kept, with these changes, each found by simula
 - A 2 pF Miller capacitor Cmp with about 1.2 kOhm in series sits between pg and vout. It belongs to the core, not the pass block, so the loop break at the output also opens the local loop that Cmp closes around the pass device.
 - The pull-down booster's output mirror is w=0.42 l=0.3, short so that its gate node follows the load edge within a few ns, and its sense device is 6.5 um wide, so that the short mirror's extra copy current does not raise the bleed. At l=0.5 the mirror lagged the edge and the undershoot was 246 mV.
 - The pg booster has a mirror image that pulls pg up on the falling load edge. Both boosters take a replica bias that does not move with the mode, hold their sense gates on the replica in low-power mode and switch most of their output fingers off there, so they are ready the moment low-power mode ends.
-- The stage-2 input device and M21 are built of w=4 l=0.5 um units in weak inversion, for the most gmff2 from a given bleed. The input device is three units, and M21 is eighteen units always on and four more in fast mode. gmff2 is what holds the margin at the output break with 100 pF and a few hundred uA of load.
+- The stage-2 input device and M21 are built of w=4 l=0.5 um units in weak inversion, for the most gmff2 from a given bleed. The input device is three units, and M21 is eighteen units always on and two more in fast mode. gmff2 is what holds the margin at the output break with 100 pF and a few hundred uA of load. The fast-mode part was four units until the macro was drawn. Halving it took iq_fast to 112.9 uA for 0.1 degree at the output break and 1.2 mV of undershoot (`doc/attempts/iq_fast_1.md`).
 - The fold sources are six bias units each (12 uA). With the kit's mismatch read correctly (mult equal to m on every kit transistor), larger ones bought no offset worth their capacitance on fb1 and fb2.
 - Every bias leg always carries its eight units. Low-power mode switches seven diode units onto each leg, slowly, so mode changes do not kick the output and low-power start-up runs on fast bias.
-- The pass device is 800 um wide, not 1200 um.
+- The pass device is 800 um wide, not 1200 um. A 720 um device bought 1.1 mV of undershoot for 6.5 mV of overshoot and 20 mV of dropout, and was not kept (`doc/attempts/undershoot_1.md`).
+- The divider's units are 21 kOhm (4.8 uA), not 20 kOhm, which took iq_lp to 28.4 uA (`doc/attempts/iq_lp_1.md`).
+- The bias resistors are series units of the kit's 1.41 um width, the width that Magic's generator draws and that the extraction names, with their lengths set so that the leg currents at tt stay within 0.01% of those of the former 1 um resistors. In the kit's deck that signoff loads (`libs.tech/combined`), `sky130_fd_pr__res_high_po_1p41` is the generic res_high_po at w=1.41, not the separate model of 230 ohm per um with its own spread, so the slow corners lose about 0.3% of bias current rather than the 2 to 4% first estimated.
+- The pass block's gate route is drawn. Its 55 fF replaces the 150 fF estimate, and the wire loads of the pass and bias blocks are gone.
+- No bench or model probes a device. load_step reads M21 at the pass block's vss port, the bias bench reads its start-up from the stages' branch currents, and the model fits the pass block from its port admittances.
+- The loop_break bench, which compared double injection with an inductor break at tt, held no row and left the project at commit d71c9fb. Its last figures are in `doc/design_review.rst` under R6.
 - The MIM total is 5434 um2, against the plan's 1300 to 2500 um2, and the loop crosses at 0.63 to 1.03 MHz at 20 mA and 100 pF (ugf_mhz over the locked corners and both supplies, extracted, commit 710d21f), not 2 to 5 MHz. Both follow from the larger compensation that the output break needs at light load. Mending the inner loop through gmff2 and Cmp's resistor took Cm1b from 44 to 42 um and gave 2 to 4 degrees at the output break with 100 pF, but cost 1.4 degrees at its other valley in low-power mode (47.7 against 49.1 degrees at 2 mA, 2 pF, ss_cold, 1.95 V, extracted). Cm2 still sets the damping of pg and keeps its 36 um.
 
 ## Documents
@@ -139,4 +182,5 @@ The plan's blocks and budgets are kept, with these changes, each found by simula
 - `doc/design_review.rst`: the findings of the design reviews with the bench and figure that cover each.
 - `doc/failures.md`: design failures met on the way, with cause and fix.
 - `doc/crossings.md`: the runs at the crossings of passives against transistors.
-- `doc/attempts/`: recorded attempts at rows that stay unmet.
+- `doc/attempts/`: recorded attempts at the margin aims. No row of the specification is unmet.
+- `doc/pass_layout.md` and `doc/bias_layout.md`: the floorplans of the pass and bias blocks, the pass block's strap count and the bias block's figures before and after its resistors were rewritten.
