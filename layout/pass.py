@@ -1,9 +1,8 @@
-import os
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
+import straps
 from common import BUILD, Drawing, fet_cell, flatten, read_spice, write_device_list
 
 # DEVICE SIZES
@@ -52,9 +51,6 @@ RING_STACK = 2000
 STUB = 320
 
 # BUDGETS
-TECH_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__max.tlef"
-LEF_NAMES = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4",
-             "mcon": "mcon", "via1": "via", "via2": "via2", "via3": "via3"}
 BUDGET_OHM = 0.1
 BUDGET_MA = 40
 
@@ -91,32 +87,6 @@ def strip_nets(name, count):
     """Source first, then drain, and so on across the strips of one row."""
     drain, _, source, _ = NETS[name]
     return [source if index % 2 == 0 else drain for index in range(count)]
-
-
-def kit_values():
-    """Sheet and cut resistance and DC current limits from the kit's tech LEF at its high corner."""
-    path = Path(os.environ.get("PDK_ROOT", "")) / TECH_LEF
-    if not path.exists():
-        sys.exit(f"layout/pass.py: {path} is missing, so the strap budget can't be counted")
-    values, layer = {}, None
-    for line in path.read_text().splitlines():
-        words = line.split("#")[0].split()
-        if words[:1] == ["LAYER"] and len(words) == 2:
-            layer = values.setdefault(words[1], {})
-        elif words[:1] == ["END"]:
-            layer = None
-        elif layer is not None and words[:2] == ["RESISTANCE", "RPERSQ"]:
-            layer["ohm"] = float(words[2])
-        elif layer is not None and words[:1] == ["RESISTANCE"]:
-            layer["ohm"] = float(words[1])
-        elif layer is not None and words[:2] == ["DCCURRENTDENSITY", "AVERAGE"]:
-            layer["ma"] = float(words[2])
-    kit = {}
-    for name, lef in LEF_NAMES.items():
-        if "ohm" not in values.get(lef, {}) or (name != "li" and "ma" not in values[lef]):
-            sys.exit(f"layout/pass.py: {path} gives no resistance or current limit for {lef}")
-        kit[name] = values[lef]
-    return kit
 
 
 # DRAWING
@@ -211,35 +181,6 @@ class Pass(Drawing):
         self.via_stack(bottom, top, 0, y - PIN / 2, PIN, y + PIN / 2)
         self.label(net, top, PIN / 2, y)
 
-    def budget(self, kit, vin_strap, vout_strap, via3):
-        """Ohms from pin to device for vin and vout at the kit's high values, and current per cut and per um at the budget current."""
-        report, peaks = {}, {}
-        # met1 and met2 carry the current along each strip, from its via2 run out to the whole length
-        along = 1 / (STRIP_MET1 / 1000 / kit["met1"]["ohm"] + STRIP_MET2 / 1000 / kit["met2"]["ohm"])
-        for net in ("vin", "vout"):
-            total = sum(strip["fingers"] for strip in self.strips[net])
-            ohms, worst = 0.0, {}
-            for strip in self.strips[net]:
-                share = strip["fingers"] / total
-                length, run = strip["length"] / 1000, strip["run"] / 1000
-                spread = along * (length - run) ** 2 / (3 * length)
-                ohms += share ** 2 * (sum(kit[cut]["ohm"] / strip[cut] for cut in ("mcon", "via1", "via2")) + spread)
-                for cut in ("mcon", "via1", "via2"):
-                    worst[cut] = max(worst.get(cut, 0), BUDGET_MA * share / strip[cut])
-                width = (STRIP_MET1 + STRIP_MET2) / 1000
-                worst["strip"] = max(worst.get("strip", 0), BUDGET_MA * share * (1 - run / length) / width)
-            report[net] = {"strips": ohms}
-            peaks[net] = worst
-        layer, length, width, spread = vin_strap
-        report["vin"]["strap"] = kit[layer]["ohm"] * (length / width + spread)
-        peaks["vin"][layer] = BUDGET_MA / width
-        layer, length, width, spread = vout_strap
-        report["vout"]["strap"] = kit[layer]["ohm"] * (length / width + spread)
-        report["vout"]["via3"] = kit["via3"]["ohm"] / via3
-        peaks["vout"][layer] = BUDGET_MA / width
-        peaks["vout"]["via3"] = BUDGET_MA / via3
-        return report, peaks
-
 
 def main():
     devices = flatten(read_spice(["ip/pass.spice"]), "zinlo_pass")
@@ -252,7 +193,10 @@ def main():
 
 def draw():
     block = Pass()
-    kit = kit_values()
+    try:
+        kit = straps.kit_values()
+    except straps.StrapError as error:
+        block.fail(str(error))
 
     # M21 ROW
     x_row = RING_LEFT + RING_WIDTH + RING_CLEARANCE
@@ -346,7 +290,9 @@ def draw():
     vin_height = pass_ring.height() - (notch_high - notch_low)
     vin_strap = ("met3", column.left / 1000, vin_height / 1000, (vin_right - column.left) / 3 / pass_ring.height())
     vout_strap = ("met4", vout_band.left / 1000, vout_band.height() / 1000, vout_band.width() / 3 / vout_band.height())
-    report, peaks = block.budget(kit, vin_strap, vout_strap, via3)
+    strip_width = {"met1": STRIP_MET1 / 1000, "met2": STRIP_MET2 / 1000}
+    report, peaks = straps.budget(kit, block.strips, {"vin": vin_strap, "vout": vout_strap}, {"vout": via3},
+                                  strip_width, BUDGET_MA)
     for net in ("vin", "vout"):
         counts = ", ".join(f"{cut} {count}" for cut, count in block.cut_totals[net].items())
         strap = vin_strap if net == "vin" else vout_strap
