@@ -62,7 +62,7 @@ build/layout/$(1).done: build/layout/$(1).devices layout/devices.tcl
 	DEVICE_LIST=$$< magic -dnull -noconsole -rcfile $$(MAGICRC) layout/devices.tcl < /dev/null > build/layout/$(1).magic.log 2>&1
 	touch $$@
 
-build/layout/$(1).gds: build/layout/$(1).done $$(SCRIPT_$(1)) layout/common.py $$(NETLISTS_$(1))
+build/layout/$(1).gds: build/layout/$(1).done $$(SCRIPT_$(1)) layout/common.py layout/straps.py $$(NETLISTS_$(1))
 	$$(PYTHON_EXE) $$(SCRIPT_$(1))
 endef
 $(foreach block,$(BLOCKS),$(eval $(call BLOCK_RULES,$(block))))
