@@ -1,9 +1,8 @@
-import re
 import sys
 
 import klayout.db as db
 
-from common import (BUILD, COLUMN_GAP, GROUP_GAP, MIM_GAP, RowDrawing, flatten, plan_rows, read_spice,
+from common import (BUILD, COLUMN_GAP, GROUP_GAP, MIM_GAP, RowDrawing, check_sizes, flatten, plan_rows, read_spice,
                     snap, write_row_devices)
 
 SCRIPT = "layout/bias.py"
@@ -89,29 +88,6 @@ MIM_STACKS = [("xslow_cap", 1)]  # above the column of that index
 
 
 # NETLIST
-def drawn_width(model, values):
-    """w of a device, from the model's name for a resistor of fixed width."""
-    found = re.fullmatch(r"res_high_po_(\d+)p(\d+)", model)
-    if found:
-        return float(f"{found[1]}.{found[2]}")
-    return float(values.get("w", 0))
-
-
-def check_sizes(devices):
-    """The table above against the netlist, so that a size changed in one place only stops the build."""
-    problems = [f"{name} is in the netlist but not in SIZES" for name in devices if name not in SIZES]
-    for name, (model, w, l, m, _) in SIZES.items():
-        if name not in devices:
-            problems.append(f"{name} is in SIZES but not in the netlist")
-            continue
-        drawn, _, values = devices[name]
-        wanted = (drawn, drawn_width(drawn, values), float(values.get("l", 0)), float(values.get("m", 1)))
-        if wanted != (model, w, l, m):
-            problems.append(f"{name} is {wanted} in the netlist and {(model, w, l, m)} in SIZES")
-    if problems:
-        sys.exit(f"{SCRIPT}: " + "; ".join(problems))
-
-
 def series_nets(devices):
     """The inner nets of each resistor's string of units, which the heads join without a track."""
     inner = set()
@@ -210,7 +186,7 @@ def draw(devices):
 
 def main():
     devices = flatten(read_spice(NETLISTS), "zinlo_bias")
-    check_sizes(devices)
+    check_sizes(devices, SIZES, SCRIPT)
     if sys.argv[1:] == ["devices"]:
         write_row_devices("zinlo_bias", plan_rows(devices, SIZES, COLUMNS, SCRIPT), SIZES, [name for name, _ in MIM_STACKS])
         return

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -83,6 +84,29 @@ def flatten(subcircuits, name, prefix="", mapping=None):
         else:
             devices[prefix + element] = (model.removeprefix("sky130_fd_pr__"), nets, values)
     return devices
+
+
+def drawn_width(model, values):
+    """w of a device, from the model's name for a resistor of fixed width."""
+    found = re.fullmatch(r"res_high_po_(\d+)p(\d+)", model)
+    if found:
+        return float(f"{found[1]}.{found[2]}")
+    return float(values.get("w", 0))
+
+
+def check_sizes(devices, sizes, script):
+    """A block's table of sizes against its netlists, so that a size changed in one place only stops the build."""
+    problems = [f"{name} is in the netlists but not in SIZES" for name in devices if name not in sizes]
+    for name, (model, w, l, m, _) in sizes.items():
+        if name not in devices:
+            problems.append(f"{name} is in SIZES but not in the netlists")
+            continue
+        drawn, _, values = devices[name]
+        wanted = (drawn, drawn_width(drawn, values), float(values.get("l", 0)), float(values.get("m", 1)))
+        if wanted != (model, w, l, m):
+            problems.append(f"{name} is {wanted} in the netlists and {(model, w, l, m)} in SIZES")
+    if problems:
+        fail(script, "; ".join(problems))
 
 
 # DEVICE CELLS

@@ -2,8 +2,8 @@ import sys
 
 import klayout.db as db
 
-from common import (BUILD, COLUMN_GAP, GROUP_GAP, MIM_GAP, STRAP_PITCH, RowDrawing, flatten, plan_rows, read_spice,
-                    snap, unit_cell, write_row_devices)
+from common import (BUILD, COLUMN_GAP, GROUP_GAP, MIM_GAP, STRAP_PITCH, RowDrawing, check_sizes, flatten, plan_rows, read_spice,
+                    snap, write_row_devices)
 
 # DEVICE SIZES
 # w and l in um and m as in the netlists; the last column is the fingers of
@@ -102,32 +102,10 @@ COLUMNS = [DIVIDER, STAGE1, STAGE2, PULL_UP]
 MIM_STACKS = [("xcm1a", 0), ("xcm1b", 1), ("xcm2", 2), ("xs2/xcb", 3), ("xs2/xcu", 3), ("xcmp", 3)]
 
 
-# NETLIST
-def check_sizes(devices):
-    """The table above against the netlists, so that a size changed in one place only stops the build."""
-    problems = [f"{name} is in the netlists but not in SIZES" for name in devices if name not in SIZES]
-    for name, (model, w, l, m, _) in SIZES.items():
-        if name not in devices:
-            problems.append(f"{name} is in SIZES but not in the netlists")
-            continue
-        drawn, _, values = devices[name]
-        wanted = (drawn, float(values.get("w", 0)), float(values.get("l", 0)), float(values.get("m", 1)))
-        if wanted != (model, w, l, m):
-            problems.append(f"{name} is {wanted} in the netlists and {(model, w, l, m)} in SIZES")
-    if problems:
-        sys.exit("layout/core.py: " + "; ".join(problems))
-
-
-# DEVICE CELLS
-def device_cell(name):
-    """The generated cell of one resistor unit or one MIM unit."""
-    return unit_cell(SIZES[name])
-
-
 def main():
     netlists = ["ip/core.spice", "ip/stage1.spice", "ip/stage2.spice", "ip/divider.spice"]
     devices = flatten(read_spice(netlists), "zinlo_core")
-    check_sizes(devices)
+    check_sizes(devices, SIZES, SCRIPT)
     if sys.argv[1:] == ["devices"]:
         write_row_devices("zinlo_core", plan_rows(devices, SIZES, COLUMNS, SCRIPT), SIZES, [name for name, _ in MIM_STACKS])
         return
