@@ -98,6 +98,8 @@ SIGNOFF_RUN ?= build/signoff/zinlo
 DATASHEET_RUNS := \
   "ds_load_step --corner tt --out build/datasheet/load_step.tt" \
   "ds_load_step --corner ss_hot --at vdd=1.6 --out build/datasheet/load_step.ss_hot" \
+  "ds_load_step_lp --corner tt --out build/datasheet/load_step_lp.tt" \
+  "ds_load_step_lp --corner ss_hot --at vdd=1.6 --out build/datasheet/load_step_lp.ss_hot" \
   "ds_loop --corner tt --out build/datasheet/loop.tt" \
   "model --corner tt --out build/datasheet/model.tt" \
   "ds_psr --corner tt --at vdd=1.6,1.8 --out build/datasheet/psr.tt" \

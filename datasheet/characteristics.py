@@ -6,12 +6,15 @@ import re
 import subprocess
 import sys
 import tomllib
+from collections import Counter
 from pathlib import Path
 
+from datasheet.netlists import NetlistError, describe, read_cells
+
 # The specification judges these rows on the extracted core. values.csv marks
-# every figure schematic while the bias and pass blocks are, so it cannot tell.
+# every figure "configured", so it cannot tell.
 EXTRACTED = {"undershoot", "overshoot", "pm_fast", "pm_lp", "undershoot_150"}
-MODEL = {"model_ugf"}  # the Python model against the transistor loop on the extracted core
+MODEL = {"model_ugf"}  # the Python model against the transistor loop on the extracted blocks
 HEADER = ["row", "where", "value", "unit", "netlist"]
 
 
@@ -142,6 +145,21 @@ def stale_inputs(report, root):
     return changed
 
 
+def run_netlists(run):
+    """Words for the netlists that the run's simulations read, from every cells.spice under spec."""
+    files = sorted(Path(run).glob("spec/*/*/cells.spice"))
+    if not files:
+        raise ResultsError(f"{run}: no simulation of the run left a cells.spice")
+    try:
+        counts = Counter(describe(read_cells(path)) for path in files)
+    except NetlistError as error:
+        raise ResultsError(str(error)) from None
+    if len(counts) == 1:
+        return f"Every simulation of the run has {next(iter(counts))} (from its cells.spice)."
+    return " ".join(f"{count} of the run's {len(files)} simulations have {words} (from their cells.spice)."
+                    for words, count in counts.most_common())
+
+
 def table(run, limits, root="."):
     run = Path(run)
     report, items, notes = read_report(run / "report.json")
@@ -150,6 +168,7 @@ def table(run, limits, root="."):
     changed = stale_inputs(report, root)
     if changed:
         raise ResultsError(f"{run}: the run used other versions of {', '.join(changed)}")
+    netlists = run_netlists(run)
 
     revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root,
                               capture_output=True, text=True, check=True).stdout.strip()
@@ -161,8 +180,7 @@ def table(run, limits, root="."):
         "",
         "# Electrical characteristics",
         "",
-        "Every row's run simulates the extracted core (capacitance only) with the bias and pass blocks "
-        "from their schematics. The column \"judged on\" gives the netlist that the specification names "
+        f"{netlists} The column \"judged on\" gives the netlist that the specification names "
         "for the row. Typical is the value at tt, or its range over the supplies and samples that the row runs there.",
         "",
         "| row | characteristic | least | typical (tt) | worst | worst at | limit | unit | judged on | status |",

@@ -178,7 +178,7 @@ Review of the macro plan
 
 The plan to draw the pass block, the bias block and a top cell was read
 against the design as built before any of it was drawn. Figures are from
-``signoff run signoff/zinlo.toml`` on a clean clone of commit acdf4b1, with
+``signoff run signoff/zinlo.toml`` in the clean-clone CI run of commit 8b49546, with
 all three blocks extracted (capacitance only), unless another run is named.
 
 .. list-table::

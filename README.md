@@ -40,7 +40,7 @@ The steps that the four scripts share (placing a Magic device, rows of fingers w
 | zinlo_core | 209.8 x 140.6 | 29501 | 1714 fF | 69 devices, 13 ports |
 | zinlo_bias | 146.6 x 116.8 | 17125 | 1001 fF | 63 devices, 8 ports |
 | zinlo_pass | 23.3 x 53.1 | 1237 | 439 fF | 4 devices, 6 ports |
-| zinlo | 209.8 x 276.7 | 58039 | 3259 fF | 136 devices, 5 ports |
+| zinlo | 209.8 x 276.7 | 58039 | 3274 fF | 136 devices, 5 ports |
 
 The core sits on top. The bias block sits below it at its left edge, and the pass block, turned so that its pins face up, at its right. Every net between blocks crosses the channel between them on one met4 track, with met3 drops from the blocks' pins; the core's pins are its met3 spines, which drop straight down out of it. pg and n1 are joined at the pass block's edge, so their route belongs to the pass cell, and the divider senses vout at the pass block's vout pin, so the drop of the straps inside the pass block sits inside the loop. The macro's pins are labelled on metal: vin, vss and vout on the pass block's straps and pad, vref on its track at the macro's left edge, and lpm on the bias block's bottom edge. `make layout` has Magic write the LEF abstract `build/layout/zinlo.lef`, with vin and vout as power pins. The MIM totals 5534 um2, 5434 um2 of it in the core. `doc/zinlo_layout.png` shows the macro.
 
@@ -58,7 +58,7 @@ The extraction holds capacitance only, so no row sees these resistances. At 20 m
 
 ## Results
 
-The figures come from `signoff run signoff/zinlo.toml` on a clean clone of commit acdf4b1, with all three blocks extracted (capacitance only). The blocks' layouts have not changed since. The corners are those of the lock: tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, res and cap high), ff_cold and ff_hot (1.95 V, res and cap low). The rows that move with the supply also run at 1.6 and 1.95 V at every corner. The aim column holds the 5% margin that we aim at on the whole macro, which gates nothing; `doc/attempts/` records the changes that reached it.
+The figures come from `signoff run signoff/zinlo.toml` in the clean-clone CI run of commit 8b49546, with all three blocks extracted (capacitance only). An earlier clean-clone run of commit acdf4b1, before the loop and load-step decks took KLU, gave the same figures to the last printed digit. The corners are those of the lock: tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, res and cap high), ff_cold and ff_hot (1.95 V, res and cap low). The rows that move with the supply also run at 1.6 and 1.95 V at every corner. The aim column holds the 5% margin that we aim at on the whole macro, which gates nothing; `doc/attempts/` records the changes that reached it.
 
 | row | limit | aim | worst | where | status |
 |---|---|---|---|---|---|

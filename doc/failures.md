@@ -74,6 +74,10 @@ The load_step bench ran with a 10 ns step. The deepest part of the undershoot is
 
 With 100 pF and the load rising at 0.2 mA/ns, the output falls by about t squared millivolts (t in ns) until the pass device answers, so the regulator has about 15 ns before 250 mV is spent. The booster mirror's gate node db idles at a third of a uA and, with w=1 l=0.5 copies, lagged the edge by about 12 ns. Undershoot at ss_hot and 1.6 V was 246.1 mV with the core extracted. Minimum-length copies (w=0.42 l=0.15) gave 219.6 mV but their drain conductance cut the margin at ff_hot to 45.4 degrees. Fix: w=0.42 l=0.3 copies, 217.2 mV and 48.8 degrees at ff_hot, 1.95 V.
 
+## Low-power load step deeper than the fast-mode limit
+
+The datasheet's low-power transient steps the load from 0.1 to 2 mA in 100 ns with 100 pF. At ss_hot and 1.6 V its undershoot is 269.0 mV, 19 mV over the 250 mV that the specification allows the fast-mode step (`signoff sim benches/datasheet.toml ds_load_step_lp`, all three blocks extracted, commit 8b49546). No row of the specification judges this step. In low-power mode the loop crosses at 0.17 to 0.29 MHz and 14 of the pull-down booster's 16 output fingers are off. Two more fingers would double its low-power idle of about 0.7 uA, and M21 copies what the pull-down takes from pg about six times over, so by that ratio iq_lp would rise by about 5 uA to near 33 uA, over its limit of 30 uA. This is an estimate from the currents of the quiescent runs, not a simulation. Not fixed. The figure stands in the datasheet.
+
 ## Drawing the bias block
 
 - The bias bench's low-power start-up at ss_cold read no settling time once the resistors were rewritten. With trapezoidal steps the unit currents alternated between 0.144 and 0.193 uA from one step to the next around 0.169 uA, so they never held within 5%. Fix: the bench integrates with Gear, which gives the same averaged currents to five digits.
