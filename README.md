@@ -42,7 +42,7 @@ The steps that the four scripts share (placing a Magic device, rows of fingers w
 | zinlo_pass | 23.3 x 53.1 | 1237 | 439 fF | 4 devices, 6 ports |
 | zinlo | 209.8 x 276.7 | 58039 | 3274 fF | 136 devices, 5 ports |
 
-The core sits on top. The bias block sits below it at its left edge, and the pass block, turned so that its pins face up, at its right. Every net between blocks crosses the channel between them on one met4 track, with met3 drops from the blocks' pins; the core's pins are its met3 spines, which drop straight down out of it. pg and n1 are joined at the pass block's edge, so their route belongs to the pass cell, and the divider senses vout at the pass block's vout pin, so the drop of the straps inside the pass block sits inside the loop. The macro's pins are labelled on metal: vin, vss and vout on the pass block's straps and pad, vref on its track at the macro's left edge, and lpm on the bias block's bottom edge. `make layout` has Magic write the LEF abstract `build/layout/zinlo.lef`, with vin and vout as power pins. The MIM totals 5534 um2, 5434 um2 of it in the core. `doc/zinlo_layout.png` shows the macro.
+The core sits on top. The bias block sits below it at its left edge, and the pass block, turned so that its pins face up, at its right. Every net between blocks crosses the channel between them on one met4 track, with met3 drops from the blocks' pins. The core's pins are its met3 spines, which drop straight down out of it. pg and n1 run from the core's spines to the pass block's edge on two of these tracks, which add 7.2 fF to pg and 15.8 fF to n1 in the macro's extraction. With the pass cell's own wiring that is 62.5 fF on pg and 29.1 fF on n1 beyond the core, inside the budgets of 150 and 30 fF (C lines summed per net in the netlists of `signoff/zinlo_macro.toml` and `signoff/zinlo_pass.toml`, CI run of commit 8b49546). The divider senses vout at the pass block's vout pin, so the drop of the straps inside the pass block sits inside the loop. The rows of `signoff/zinlo.toml` join the three extractions by `ip/zinlo.spice` without the top cell's tracks, and the macro's own load-step row simulates them. The macro's pins are labelled on metal. vin, vss and vout are on the pass block's straps and pad at the channel, vref is on its track at the macro's left edge, and lpm is on the bias block's bottom edge. The macro leaves met5 free, and vout's met4 pin can be reached from it. The LEF obstructs met4 over the vin and vss pins, so a chip cannot reach them yet: they need met5 straps in the top cell, which are not drawn. `make layout` has Magic write the LEF abstract `build/layout/zinlo.lef`, with vin and vout as power pins. The MIM totals 5534 um2, 5434 um2 of it in the core. `doc/zinlo_layout.png` shows the macro.
 
 The pass block's budgets are counted in `doc/pass_layout.md` (wiring from `signoff extract signoff/zinlo_pass.toml zinlo_pass`, straps by hand at the high values of the kit's tech LEF, and `python layout/pass.py` prints the same count on every build):
 
@@ -58,7 +58,7 @@ The extraction holds capacitance only, so no row sees these resistances. At 20 m
 
 ## Results
 
-The figures come from `signoff run signoff/zinlo.toml` in the clean-clone CI run of commit 8b49546, with all three blocks extracted (capacitance only). An earlier clean-clone run of commit acdf4b1, before the loop and load-step decks took KLU, gave the same figures to the last printed digit. The corners are those of the lock: tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, res and cap high), ff_cold and ff_hot (1.95 V, res and cap low). The rows that move with the supply also run at 1.6 and 1.95 V at every corner. The aim column holds the 5% margin that we aim at on the whole macro, which gates nothing; `doc/attempts/` records the changes that reached it.
+The figures come from `signoff run signoff/zinlo.toml` in the clean-clone CI run of commit 8b49546, with all three blocks extracted (capacitance only). An earlier clean-clone run of commit acdf4b1, before the loop and load-step decks took KLU, gave the same figures to the last printed digit. The corners are those of the lock: tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, res and cap high), ff_cold and ff_hot (1.95 V, res and cap low). The rows that move with the supply also run at 1.6 and 1.95 V at every corner. The aim column holds the 5% margin that we aim at on the whole macro, which gates nothing. `doc/attempts/` records the changes that reached it.
 
 | row | limit | aim | worst | where | status |
 |---|---|---|---|---|---|
