@@ -93,7 +93,7 @@ The load step runs with a 1 ns time step. Its deepest point is a dip about 20 ns
 | settling within 1 % after a load edge | 0.36 to 0.68 us |
 | peak M21 current after the falling edge, read at the pass block's vss port | 252 to 361 uA |
 
-The loop benches break the loop at the divider tap and at the output and sweep ten loads in fast mode (0 to 20 mA, close together from 30 to 500 uA) and eight in low-power mode (0 to 2 mA), each with 0, 2, 5, 10, 30, 50 and 100 pF. pm_deg is the least margin over both breaks and every point, and ugf_mhz is the tap break's crossing at the last load with 100 pF. The output break has two valleys. One is at 100 pF and 200 to 500 uA, and the other at 2 to 5 pF and a few mA, sharp enough that 0 and 10 pF alone read 2 to 6 degrees high. `make loop-dense` reruns both benches on 22 fast-mode or 18 low-power loads by 11 capacitances (1 pF apart up to 3 pF). @@DENSE
+The loop benches break the loop at the divider tap and at the output and sweep ten loads in fast mode (0 to 20 mA, close together from 30 to 500 uA) and eight in low-power mode (0 to 2 mA), each with 0, 2, 5, 10, 30, 50 and 100 pF. pm_deg is the least margin over both breaks and every point, and ugf_mhz is the tap break's crossing at the last load with 100 pF. The output break has two valleys. One is at 100 pF and 200 to 500 uA, and the other at 2 to 5 pF and a few mA, sharp enough that 0 and 10 pF alone read 2 to 6 degrees high. `make loop-dense` reruns both benches on 22 fast-mode or 18 low-power loads by 11 capacitances (1 pF apart up to 3 pF). With all three blocks extracted (capacitance only), `make loop-dense` at ss_cold (commit 8b49546) read 54.19 degrees in fast mode at 1.6 V (3 mA, 3 pF) against loop_fast's 54.25 (3 mA, 5 pF), and 51.19 at 1.95 V (5 mA, 5 pF) against 51.48 (10 mA, 10 pF). In low-power mode it found the benches' own point and figure at both supplies, 51.84 and 50.43 degrees at 2 mA and 2 pF. At ff_hot and 1.95 V, where the least pm_fast sits, `signoff sim benches/loop_dense.toml loop_fast_dense --corner ff_hot --at vdd=1.95` (commit 0bf20a9) read 49.86 degrees at 500 uA and 100 pF, the bench's own point and figure, with 700 uA 0.001 degrees above it. A parabola through those points puts the floor near 49.7 degrees at about 590 uA, an estimate that no run checks. The benches' figures are those of `signoff run signoff/zinlo.toml` at commit acdf4b1, whose extracted netlists are the same.
 
 ## Configurations
 
