@@ -150,7 +150,7 @@ static_error is given at 1.6 and 1.95 V. It reads in steps of 0.0004 %, the reso
 | `make crossings` | the benches at the crossings of passives against transistors, outside CI |
 | `make datasheet` | runs the plot decks, writes the plots and the table of electrical characteristics for `doc/datasheet.md` from the last `signoff run signoff/zinlo.toml`, outside CI |
 | `make loop-dense` | the loop benches on a dense grid of loads and capacitances where their least margins sit, outside CI |
-| `bash .ci/run` | installs the Python packages and runs `make test`, as CI does |
+| `bash .ci/run` | installs the Python packages and runs `make test`, as CI does. `make test` runs the six configurations side by side. On a clean clone of commit 831023e with an empty HOME, on an otherwise idle machine of 8 cores, it took 22 min 54 s and ended SIGNOFF PASS for each. |
 
 The project needs `signoff`, the sign-off command installed on these machines, besides ngspice, Magic, netgen, KLayout's Python module and the SKY130 kit under `$PDK_ROOT`. It judges what the project built. Only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Python packages come from `requirements.txt` (numpy, scipy, matplotlib, pytest). `make test` ends with the Python tests in `tests/`, which cover the model, the model bench's reading of ngspice output and the datasheet's readers of waveforms and results.
 
