@@ -40,7 +40,7 @@ class Pin:
         for edge in self.polygon.each_edge():
             if edge.p1.y == y and edge.p2.y == y:
                 spans.append((min(edge.p1.x, edge.p2.x), max(edge.p1.x, edge.p2.x)))
-        return y, sorted(spans)
+        return sorted(spans)
 
 
 def pins_of(drawing, cell, move):
@@ -48,11 +48,9 @@ def pins_of(drawing, cell, move):
     found = {}
     for metal in ["met1", "met2", "met3", "met4", "met5"]:
         label = drawing.layout.find_layer(*LAYERS[f"{metal}_label"])
-        shapes = drawing.layout.find_layer(*LAYERS[metal])
-        if label is None or shapes is None:
+        if label is None or drawing.layout.find_layer(*LAYERS[metal]) is None:
             continue
-        region = db.Region(cell.begin_shapes_rec(shapes)).transformed(move)
-        region.merge()
+        region = metal_region(drawing, cell, move, metal)
         for text in cell.shapes(label).each():
             if not text.is_text():
                 continue
@@ -73,7 +71,7 @@ def metal_region(drawing, cell, move, layer):
 
 def candidates(pin, upper):
     """Drop positions along the pin's facing side, nearest its middle first."""
-    _, spans = pin.edge(upper)
+    spans = pin.edge(upper)
     middle = pin.box.center().x
     found = []
     for low, high in spans:
@@ -154,8 +152,9 @@ def main():
     shifts = {"zinlo_core": 0}
     for name in ("zinlo_bias", "zinlo_pass"):
         placed = [(net, x) for net, _, _, x in drops]
+        block_terminals = terminals(name)
         for shift in sorted(range(-20000, 20001, 200), key=abs):
-            new = choose(terminals(name), placed, shift)
+            new = choose(block_terminals, placed, shift)
             if new is not None:
                 break
         else:
