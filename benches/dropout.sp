@@ -1,44 +1,11 @@
 ZINLO dropout at 20 mA, supply lowered slowly, fast mode
 .include $ROOT/ip/zinlo.spice
 
-* SUPPLY AND REFERENCE
-* The supply falls at about 20 mV/us from 30 us, slow against the loop, so the output follows it quasi-statically.
-vsup vin 0 pwl(0 0 10u {vdd} 30u {vdd} 70u 1.1)
-vrefsrc refsrc 0 0.8
-rref refsrc vref 1k
-cref vref 0 10p
-
-* MODE PIN
-vmode mode 0 0
-rmode mode lpm 1k
-
-* LOAD
-iload vout 0 pwl(0 0 10u 0 12u 20m)
-cload vout 0 100p
+* LEVELS
+* supply down to 1.1 V at 70 us
+.param iout=20m vlow=1.1 lowtime=70u
 
 xdut vin 0 vref lpm vout zinlo
 
-.save v(vout) v(vin) v(xdut.pg)
-
-.control
-tran 20n 70u 0 20n uic
-
-* REGULATED OUTPUT
-meas tran vreg avg v(vout) from=29u to=30u
-meas tran vreg_ripple pp v(vout) from=28u to=30u
-if abs(vreg - 1.2) gt 0.06 or vreg_ripple gt 0.01
-  echo "Error: the output is not settled near 1.2 V at 20 mA and the full supply"
-end
-
-* DROPOUT POINT
-let vout_low = 0.99*vreg
-meas tran t_drop when v(vout)=$&vout_low fall=1 from=30u to=70u
-meas tran vin_drop find v(vin) at=t_drop
-meas tran vout_drop find v(vout) at=t_drop
-meas tran pg_drop find v(xdut.pg) at=t_drop
-let dropout_mv = (vin_drop - vout_drop)*1e3
-echo "dropout_mv = $&dropout_mv"
-echo "pg_v = $&pg_drop"
-echo "vreg_v = $&vreg"
-.endc
+.include $ROOT/benches/dropout.inc
 .end

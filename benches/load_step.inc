@@ -1,9 +1,5 @@
 .param wake=0
 
-* KLU solves these decks about 15% faster than the default solver, with the
-* same figures to the last printed digit (loop_lp at ss_cold, 1.95 V).
-.option klu
-
 * SUPPLY AND REFERENCE
 vsup vin 0 pwl(0 0 10u {vdd})
 vrefsrc refsrc 0 0.8
@@ -11,14 +7,24 @@ rref refsrc vref 1k
 cref vref 0 10p
 
 * MODE PIN
-* With wake set, lpm follows the supply up as if tied to vin and falls at 40 us.
-vmode mode 0 pwl(0 0 10u {wake*vdd} 40u {wake*vdd} 40.01u 0)
+* With wake set, lpm follows the supply up to the logic level, as a logic rail that comes up with vin
+* would drive it, and falls at 40 us.
+vmode mode 0 pwl(0 0 {10u*min(1, logic/vdd)} {wake*min(logic, vdd)} 40u {wake*min(logic, vdd)} 40.01u 0)
 rmode mode lpm 1k
 
 * LOAD
 * rising edge at 42 us, falling edge at 52 us
-iload vout 0 pwl(0 0 10u 0 11u 0.1m 42u 0.1m 42.1u 20m 52u 20m 52.1u 0.1m)
+iload vout 0 pwl(0 0 10u 0 11u {ilow} 42u {ilow} 42.1u {ihigh} 52u {ihigh} 52.1u {ilow})
 cload vout 0 100p
+
+* STEP HOLD
+* The step is held to 1 ns over the first microsecond of each edge, because the deepest part of the
+* dip lasts about 20 ns. A 10 ns step read the undershoot 17 mV low at ss_hot, and 1 ns lies within
+* 0.6 mV of 0.5 ns. ngspice puts a time point on every corner of a source and restarts at a tenth of
+* the gap after it, so corners 2.5 ns apart give steps of 0.25 to 1 ns there, and 10 ns serves
+* elsewhere.
+vholdrise holdrise 0 pulse(0 1 42u 2.5n 2.5n 2.5n 7.5n 134)
+vholdfall holdfall 0 pulse(0 1 52u 2.5n 2.5n 2.5n 7.5n 134)
 
 .save v(vout) v(xdut.pg)
 
@@ -44,9 +50,7 @@ foreach wake 0 1
   end
   alterparam wake=$wake
   reset
-  * The step is held to 1 ns, because the deepest part of the dip lasts about 20 ns. A 10 ns
-  * step read the undershoot 17 mV low at ss_hot, and 1 ns lies within 0.6 mV of 0.5 ns.
-  tran 1n 62u 0 1n uic
+  tran 1n 62u 0 10n uic
 
   * SETTLED LEVELS
   meas tran before_rise avg v(vout) from=41u to=42u

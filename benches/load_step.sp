@@ -1,5 +1,13 @@
 ZINLO load step, 0.1 to 20 to 0.1 mA in 100 ns, 100 pF, settled in fast mode and 2 us after low-power mode
 
+* LEVELS
+* lpm tied to vin in low-power mode
+.param ilow=0.1m ihigh=20m logic={vdd}
+
+* KLU solves this deck about 15% faster than the default solver with the same
+* figures. The variant's deck keeps the default, because KLU stalls there at ss_hot.
+.option klu
+
 * REGULATOR
 * M21's current is read where the pass block's vss port meets ground, because
 * the drawn block keeps no device names to probe.

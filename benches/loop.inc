@@ -2,6 +2,11 @@
 * same figures to the last printed digit (loop_lp at ss_cold, 1.95 V).
 .option klu
 
+* The operating points here fail direct Newton iteration and are found by gmin stepping, which
+* starts afresh, so the direct attempt is skipped. It cost about a quarter of each operating point,
+* and each ac analysis solves its own.
+.option noopiter
+
 * SUPPLY AND REFERENCE
 vsupply vin 0 {vdd}
 vreference reference 0 0.8
@@ -9,14 +14,8 @@ rreference reference vref 1k
 creference vref 0 10p
 
 * MODE PIN
-vmode mode 0 {lowpower*vdd}
+vmode mode 0 {lowpower*logic}
 rmode mode lpm 1k
-
-* REGULATOR BY BLOCK
-* The pass block drives vout and the core senses it as vsense.
-xbias vin 0 lpm nb nc pb pc ffon zinlo_bias
-xcore vin 0 vref fb fbi vsense n1 pg ffon nb nc pb pc zinlo_core
-xpass vin 0 pg n1 vout ffon zinlo_pass
 
 * LOOP BREAKS
 * Every injection is zero at DC, which keeps the loop closed for the operating point.
@@ -45,18 +44,22 @@ let ic = 1
 let ib = 1
 
 repeat $#loads
+  * operating point
+  * It is taken once for each load, because no capacitance moves it, and kept as text,
+  * because the ac analyses leave its plot behind.
+  alter iload dc = $loads[$&il]
+  op
+  let outputlevel = v(vout)
+  let gatelevel = v(pg)
+  set outputtext = "$&outputlevel"
+  set gatetext = "$&gatelevel"
+
   let ic = 1
   repeat $#caps
     set point = $loadnames[$&il]_$capnames[$&ic]
-    alter iload dc = $loads[$&il]
     alter cload $caps[$&ic]
-
-    * operating point
-    op
-    let outputlevel = v(vout)
-    let gatelevel = v(pg)
-    echo "vout_{$point}_v = $&outputlevel"
-    echo "pg_{$point}_v = $&gatelevel"
+    echo "vout_{$point}_v = $outputtext"
+    echo "pg_{$point}_v = $gatetext"
 
     let ib = 1
     foreach breakname fb out

@@ -1,0 +1,16 @@
+* ZINLO50 core: stages, compensation and divider
+.subckt zinlo50_core vin vss vref fb fbi vout n1 pg ffon nb nc pb nch pch
+xs1 vin vss vref fbi n1 fb1 fb2 nm nb nc pb nch pch zinlo50_stage1
+xs2 vin vss n1 nm pg vout nb nc pb nch pch ffon zinlo50_stage2
+xdiv vout fb vss zinlo_divider
+
+* AFCFC COMPENSATION
+* as in the 1.2 V core, bottom plates on vout and pg
+xcm1a fb1 vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcm1b n1 vout sky130_fd_pr__cap_mim_m3_1 w=42 l=42
+xcm2 fb2 pg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* PASS MILLER CAPACITOR
+xcmp pgz vout sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xrzp pg pgz vss sky130_fd_pr__res_high_po w=1.41 l=3
+.ends zinlo50_core
