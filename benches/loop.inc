@@ -28,7 +28,9 @@ vinject_out vsense vout dc 0 ac 0
 iinject_out 0 vsense dc 0 ac 0
 
 * LOAD
-iload vout 0 dc 0
+* cload stays at zero in every sweep. Each capacitance is folded in afterwards from a test
+* current, which is the ac magnitude of iload.
+iload vout 0 dc 0 ac 0
 cload vout 0 0
 
 .save v(vout) v(pg) v(fb) v(fbi) v(vsense) i(vinject_fb) i(vinject_out)
@@ -54,42 +56,84 @@ repeat $#loads
   set outputtext = "$&outputlevel"
   set gatetext = "$&gatelevel"
 
+  * test current
+  * Every ac analysis solves its own operating point, which is most of its cost, and the
+  * capacitance does not move it. So each load takes five sweeps, this one and the two
+  * injections at each break, and the capacitances are folded in from them.
+  alter @iload[acmag] = 1
+  * The sweep runs to 10 GHz, because with no load capacitance the local loop of Cmp
+  * and the pass device crosses near 1 GHz at the output break.
+  ac dec 40 1 10g
+  set probeplot = $curplot
+  let output = v(vout)
+  let forward_fb = v(fbi)
+  let backward_fb = v(fb)
+  let returned_fb = i(vinject_fb)
+  let forward_out = v(vsense)
+  let backward_out = v(vout)
+  let returned_out = i(vinject_out)
+  alter @iload[acmag] = 0
+
+  set voltageplots = ( )
+  set currentplots = ( )
+  let ib = 1
+  foreach breakname fb out
+    set forwardnode = $forwardnodes[$&ib]
+    set returnnode = $returnnodes[$&ib]
+
+    * voltage injection
+    alter @vinject_{$breakname}[acmag] = 1
+    ac dec 40 1 10g
+    set voltageplots = ( $voltageplots $curplot )
+    let output = v(vout)
+    let forward = v($forwardnode)
+    let backward = v($returnnode)
+
+    * current injection
+    * The current through the voltage source is the part of the 1 A put into the forward node
+    * that flows on into the return node.
+    alter @vinject_{$breakname}[acmag] = 0
+    alter @iinject_{$breakname}[acmag] = 1
+    ac dec 40 1 10g
+    set currentplots = ( $currentplots $curplot )
+    let output = v(vout)
+    let returned = i(vinject_{$breakname})
+    alter @iinject_{$breakname}[acmag] = 0
+
+    let ib = ib + 1
+  end
+
   let ic = 1
   repeat $#caps
     set point = $loadnames[$&il]_$capnames[$&ic]
-    alter cload $caps[$&ic]
     echo "vout_{$point}_v = $outputtext"
     echo "pg_{$point}_v = $gatetext"
 
+    * load capacitance
+    * With y the admittance of cload and z the test sweep's own response at vout, a sweep's
+    * response x moves by x_test*y*x(vout)/(1 - y*z), where x_test is the test sweep's response
+    * at the same node. At zero capacitance the share is exactly zero.
+    let admittance = j(2*pi*real(frequency))*$caps[$&ic]
+    let denominator = 1 - admittance*{$probeplot}.output
+
     let ib = 1
     foreach breakname fb out
-      set forwardnode = $forwardnodes[$&ib]
-      set returnnode = $returnnodes[$&ib]
       set label = {$breakname}_$point
+      set voltageplot = $voltageplots[$&ib]
+      set currentplot = $currentplots[$&ib]
 
       * voltage injection
-      alter @vinject_fb[acmag] = 0
-      alter @iinject_fb[acmag] = 0
-      alter @vinject_out[acmag] = 0
-      alter @iinject_out[acmag] = 0
-      alter @vinject_{$breakname}[acmag] = 1
-      * The sweep runs to 10 GHz, because with no load capacitance the local loop of Cmp
-      * and the pass device crosses near 1 GHz at the output break.
-      ac dec 40 1 10g
-      let voltagegain = -v($returnnode)/v($forwardnode)
-      set voltageplot = $curplot
+      let share = admittance*{$voltageplot}.output/denominator
+      let forwardloaded = {$voltageplot}.forward + share*{$probeplot}.forward_{$breakname}
+      let backwardloaded = {$voltageplot}.backward + share*{$probeplot}.backward_{$breakname}
+      let fromvoltage = -backwardloaded/forwardloaded
 
       * current injection
-      * The current through the voltage source is the part of the 1 A put into the forward node
-      * that flows on into the return node.
-      alter @vinject_{$breakname}[acmag] = 0
-      alter @iinject_{$breakname}[acmag] = 1
-      ac dec 40 1 10g
-      let returned = i(vinject_{$breakname})
-      let currentgain = returned/(1 - returned)
+      let share = admittance*{$currentplot}.output/denominator
+      let returnedloaded = {$currentplot}.returned + share*{$probeplot}.returned_{$breakname}
+      let currentgain = returnedloaded/(1 - returnedloaded)
 
       * true loop gain (Tian)
-      let fromvoltage = {$voltageplot}.voltagegain
       let loopgain = (fromvoltage*currentgain - 1)/(fromvoltage + currentgain + 2)
       let gaindb = db(loopgain)
       let phase = 180/pi*cph(loopgain)

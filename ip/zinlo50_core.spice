@@ -8,7 +8,10 @@ xdiv vout fb vss zinlo_divider
 * as in the 1.2 V core, bottom plates on vout and pg
 xcm1a fb1 vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcm1b n1 vout sky130_fd_pr__cap_mim_m3_1 w=42 l=42
-xcm2 fb2 pg sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Smaller than the 1.2 V core's 36 x 36 um, because Cm2 is most of the charge
+* that the boosters move on pg: 24 x 24 um took 60 mV off the overshoot and
+* left 39 degrees at 200 uA and 100 pF, 33 x 33 um keeps 47 degrees.
+xcm2 fb2 pg sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 
 * PASS MILLER CAPACITOR
 xcmp pgz vout sky130_fd_pr__cap_mim_m3_1 w=32 l=32

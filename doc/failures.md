@@ -68,7 +68,7 @@ Every microampere that pulls down on pg at rest is copied about seven times into
 
 ## Load step read on a coarse time step
 
-The load_step bench ran with a 10 ns step. The deepest part of the undershoot is a dip about 20 ns wide, about 18 ns into the rising edge, so a 10 ns step read it 17 mV low at ss_hot and 1.6 V (232.5 against 249.7 mV with a 1 ns step and 250.0 mV with 0.5 ns). The row looked met with 17 mV to spare while it sat on its limit. Fix: the bench runs at 1 ns, which is within 0.6 mV of 0.5 ns, and the datasheet's deck does the same.
+The load_step bench ran with a 10 ns step. The deepest part of the undershoot is a dip about 20 ns wide, about 18 ns into the rising edge, so a 10 ns step read it 17 mV low at ss_hot and 1.6 V (232.5 against 249.7 mV with a 1 ns step and 250.0 mV with 0.5 ns). The row looked met with 17 mV to spare while it sat on its limit. Fix: the bench runs at 1 ns, which is within 0.6 mV of 0.5 ns, and the datasheet's deck does the same. Since ZINLO50 joined CI the bench holds its step at 0.25 to 1 ns over the first microsecond after each edge, where two pulse sources put a breakpoint every 2.5 ns, and at up to 10 ns elsewhere; the undershoot moved by 0.33 mV at ss_hot, 1.6 V and the run is five to six times shorter.
 
 ## Pull-down booster mirror too slow for the edge
 
@@ -114,3 +114,12 @@ The layout fault patched the row builder in layout/core.py. Once that code moved
 - In the pins bench, straps from separate pdngen stripe groups closer than 3.2 um were dropped without an error, and vout lost its strap. Fix: one stripe group lays the three nets, one strap each.
 - pdngen stops (PDN-0006) on a supply pin buried under the obstruction, as the planted fault has it, so the bench gave no figures. Fix: a pin with no met4 is held off its net while pdngen runs and reconnected afterwards, so it is reported unconnected with no via4.
 - After a violation that it could not clear, the detailed router spent about 20 s on each later iteration, past the bench's time-out. Fix: the router stops after iteration 3; a violation left then is counted and fails the row.
+
+## ZINLO50 in schematic
+
+- Thick mirrors at l=0.5 copied at twice their ratio. In weak inversion a g5v0d10v5 device at l=0.5 draws about twice as much with 2.5 V across it as with 0.8 V, so the boosters idled at 18 uA and M21 bled 117 uA. Fix: l=1 on every thick mirror and replica, and cascodes where a copy's drain sits far from its diode's.
+- A thick copy of another width ran off at ss_cold. The pull-up booster's 0.75 um copy of a 4 um diode idled at 7 uA at ss_cold against 1 uA at tt, and the booster's own loop through the pass device then relaxed with 1 V on pg and no regulation at no load. Fix: copies of the same 4 um unit, a tenth of the replica, under a cascode that matches their drain, and its coupling capacitor at 10 x 10 um.
+- KLU stalled. The load-step deck with KLU made no progress at ss_hot on ZINLO50 (several minutes for the first microsecond), while the default solver ran the same deck in 6 s. Fix: KLU is set in the 1.2 V load-step decks only.
+- Channel charge lifted a cascoded node. In the pull-down booster's replica the low-power sink units sat between gbs and their switch; when the switch closed, the units' channels drew their charge from gbs, a node of a few fF under a thick cascode, and lifted it to 2.7 V across a thin device. Fix: the switch at the units' drains, in both boosters' replicas. The stress row found it.
+- The fold nodes fell with the bias. At start-up the pair can sink more than the fold sources give, and fb1 fell 3.3 V below vin across a thin fold source. Fix: a thin pfet diode from vin to each fold node, which holds it within about 1.5 V and leaks nanoamperes at rest. The stress row found it.
+- Slew boosters latched. A pair of threshold boosters (doc/attempts, the second ZINLO50 load-step attempt) idled above their thresholds at ff_hot, 3.6 V, and fought each other with 3 mA each. They were taken out.
