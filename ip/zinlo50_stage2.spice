@@ -65,15 +65,17 @@ xmur gur gur vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 m=10 mult=10 ad=1.16 a
 
 * PULL-UP BOOSTER SENSE
 * thick nfets in triode on nch, about the gate drive of the 1.2 V chain
-* 10 x 10 um, because at 15 x 15 um the booster's own loop through the pass
-* device relaxed with 1 V on pg at ss_cold and no load
+* Cu is 2 x 2 um, which leaves this booster little to do. At 4 to 15 um its
+* own loop through the pass device relaxed at ss_cold with no load (pg
+* thrown 0.5 to 1 V up each time the pass device came on, vout 50 to 110 mV
+* peak to peak), and the function row failed there.
 xmq1 gur nch gq1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmq2 gq1 nch gq2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmq3 gq2 nch gq3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmq4 gq3 nch gq4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmq5 gq4 nch gu vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xswgu gu lowpower gur vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcu gu vout sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcu gu vout sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * a tenth of the replica, under a cascode that matches its drain to gur: the
 * bare copy idled at 7 uA at ss_cold against 1 uA at tt
 xmnu nuc gu vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
