@@ -241,11 +241,12 @@ Review of the pins and variant plan
 -----------------------------------
 
 The plan to open the supplies to a chip's power grid and to build the 50 mA
-variant was read against the design as built. R29 and R31 belong to the pins
-and are built. R27, R28, R30 and R32 belong to the variant, which is planned
-and not built yet, so no run covers them. Figures are from ``signoff run
-signoff/zinlo_macro.toml`` and ``python layout/pass.py`` on the tree that
-added the supply lanes.
+variant was read against the design as built. R29 and R31 belong to the pins,
+and their figures are from ``signoff run signoff/zinlo_macro.toml`` and
+``python layout/pass.py`` on the tree that added the supply lanes. R27, R28,
+R30 and R32 belong to the variant, now built in schematic, and their figures
+are from ``signoff run signoff/zinlo50.toml -v`` at commit 5d5fe05, worst
+over its five corners and both supply ends.
 
 .. list-table::
    :header-rows: 1
@@ -260,8 +261,10 @@ added the supply lanes.
      - serious
      - keep the lvt pair under g5v0d10v5 cascodes that hold its drains below
        1 V, and redo the offset budget with the cascodes' mismatch
-     - planned for the variant: its stress row at every corner, with the
-       cascodes left out as its planted fault
+     - stress row: 1.51 to 1.65 V on thin devices over the corners, met;
+       the planted fault with the cascodes left out reads 3.17 to 3.73 V
+       and is caught. static_error_mismatch 0.93 %
+       with the cascodes' own mismatch in the 30 samples (met)
    * - R28. Thin devices copying thick ones: a thin M21 on the gate of a
        thick stage-2 input device carries about ten times the planned bleed
        at tt, and thick cascodes biased from a thin replica lose gmff1's sink
@@ -270,7 +273,10 @@ added the supply lanes.
      - no mirror or cascode bias crosses oxides. The stage-2 input device
        stays thin under a thick cascode, and thick cascodes take their gate
        from a leg with a thick replica
-     - planned for the variant: its iq_fast at tt and its stress row
+     - iq_fast 117.3 uA at tt (met), M21 about 64 uA of it; stress row met.
+       The bias block's nch and pch legs have thick replicas at an eighth
+       of the unit; a thick copy at l=0.5 still ran twice its share with
+       2.5 V across it, so thick mirrors are at l=1
    * - R29. Full-height supply straps cannot be drawn, because the core is
        covered in met4 and the channel's tracks run on met4, and a 5.9 um
        strap over the macro's 277 um is 2.6 ohm.
@@ -292,7 +298,11 @@ added the supply lanes.
        ss_hot), budget the step on the pull-down booster's peak current and
        pg's real charge over the first 20 ns, and run the variant's load step
        at ss_hot, 3.0 V first
-     - planned for the variant: its undershoot and headroom rows
+     - headroom 2.32 V at ss_hot with 1000/0.5 um (met). undershoot 317.6
+       and overshoot 450.8 mV at ss_hot, 3.0 V, unmet and pending after
+       three recorded attempts: the first 10 ns of the edge lose 250 mV
+       before pg has moved, and the boosters' exponential gain from a few
+       uA of idle cannot close that (doc/attempts)
    * - R31. The pin check counted connections, not current: a platform
        strap of 1.6 um met5 carries 16.3 mA, a crossing holds three via4 cuts
        (7.5 mA), vout routed as a signal gets a 0.14 um wire, and declared a
@@ -312,5 +322,6 @@ added the supply lanes.
      - a thick nfet on lpm against a pull-up of a fraction of a bias unit,
        with a defined state before the bias starts, its current in the
        iq_lp budget
-     - planned for the variant: its iq_lp at tt with lpm at 1.8 V, and
-       function with lpm at 1.6 V at ff_cold, 3.6 V
+     - iq_lp 23.4 uA at tt with lpm at 1.8 V (met); function 0.047 % at
+       worst with lpm at 1.6 and 1.8 V at every corner and both supplies,
+       ff_cold at 3.6 V included (met). The pull-up draws 0.29 uA at tt

@@ -107,7 +107,7 @@ The figures come from `signoff run signoff/zinlo.toml` in the clean-clone CI run
 
 The specification judges iq, dropout, psr and static error on the schematic. They run here on the extracted blocks, and the extraction holds capacitance only, so their DC figures equal the schematic's.
 
-The load step runs with a 1 ns time step. Its deepest point is a dip about 20 ns wide, and the 10 ns step that the bench used before read it 17 mV low (see `doc/failures.md`). With the pass block drawn the undershoot fell from 238.3 to 233.6 mV at ss_hot, 1.6 V (`signoff sim signoff/zinlo.toml load_step`, commit dc82ae5), because the drawn gate route carries 55 fF where the schematic held an estimate of 150 fF. The same run also prints these figures, which no row judges:
+The load step holds its time step at 0.25 to 1 ns over the first microsecond after each edge and at up to 10 ns elsewhere, which moved the undershoot by 0.33 mV at ss_hot, 1.6 V against a 1 ns step throughout and made the run five to six times shorter. Its deepest point is a dip about 20 ns wide, and the 10 ns step that the bench used before read it 17 mV low (see `doc/failures.md`). With the pass block drawn the undershoot fell from 238.3 to 233.6 mV at ss_hot, 1.6 V (`signoff sim signoff/zinlo.toml load_step`, commit dc82ae5), because the drawn gate route carries 55 fF where the schematic held an estimate of 150 fF. The same run also prints these figures, which no row judges:
 
 | figure | range over corners and supplies |
 |---|---|
@@ -119,7 +119,77 @@ The load step runs with a 1 ns time step. Its deepest point is a dip about 20 ns
 | settling within 1 % after a load edge | 0.36 to 0.68 us |
 | peak M21 current after the falling edge, read at the pass block's vss port | 252 to 361 uA |
 
-The loop benches break the loop at the divider tap and at the output and sweep ten loads in fast mode (0 to 20 mA, close together from 30 to 500 uA) and eight in low-power mode (0 to 2 mA), each with 0, 2, 5, 10, 30, 50 and 100 pF. pm_deg is the least margin over both breaks and every point, and ugf_mhz is the tap break's crossing at the last load with 100 pF. The output break has two valleys. One is at 100 pF and 200 to 500 uA, and the other at 2 to 5 pF and a few mA, sharp enough that 0 and 10 pF alone read 2 to 6 degrees high. `make loop-dense` reruns both benches on 22 fast-mode or 18 low-power loads by 11 capacitances (1 pF apart up to 3 pF). With all three blocks extracted (capacitance only), `make loop-dense` at ss_cold (commit 8b49546) read 54.19 degrees in fast mode at 1.6 V (3 mA, 3 pF) against loop_fast's 54.25 (3 mA, 5 pF), and 51.19 at 1.95 V (5 mA, 5 pF) against 51.48 (10 mA, 10 pF). In low-power mode it found the benches' own point and figure at both supplies, 51.84 and 50.43 degrees at 2 mA and 2 pF. At ff_hot and 1.95 V, where the least pm_fast sits, `signoff sim benches/loop_dense.toml loop_fast_dense --corner ff_hot --at vdd=1.95` (commit 0bf20a9) read 49.86 degrees at 500 uA and 100 pF, the bench's own point and figure, with 700 uA 0.001 degrees above it. A parabola through those points puts the floor near 49.7 degrees at about 590 uA, an estimate that no run checks. The benches' figures are those of `signoff run signoff/zinlo.toml` at commit acdf4b1, whose extracted netlists are the same.
+The loop benches take five ac sweeps at each load, the four injections with no load capacitance and a test current at the output, and add each capacitance to them by exact linear algebra, since the capacitance does not move the operating point; every figure equals that of a separate run at each point. They break the loop at the divider tap and at the output and sweep ten loads in fast mode (0 to 20 mA, close together from 30 to 500 uA) and eight in low-power mode (0 to 2 mA), each with 0, 2, 5, 10, 30, 50 and 100 pF. pm_deg is the least margin over both breaks and every point, and ugf_mhz is the tap break's crossing at the last load with 100 pF. The output break has two valleys. One is at 100 pF and 200 to 500 uA, and the other at 2 to 5 pF and a few mA, sharp enough that 0 and 10 pF alone read 2 to 6 degrees high. `make loop-dense` reruns both benches on 22 fast-mode or 18 low-power loads by 11 capacitances (1 pF apart up to 3 pF). With all three blocks extracted (capacitance only), `make loop-dense` at ss_cold (commit 8b49546) read 54.19 degrees in fast mode at 1.6 V (3 mA, 3 pF) against loop_fast's 54.25 (3 mA, 5 pF), and 51.19 at 1.95 V (5 mA, 5 pF) against 51.48 (10 mA, 10 pF). In low-power mode it found the benches' own point and figure at both supplies, 51.84 and 50.43 degrees at 2 mA and 2 pF. At ff_hot and 1.95 V, where the least pm_fast sits, `signoff sim benches/loop_dense.toml loop_fast_dense --corner ff_hot --at vdd=1.95` (commit 0bf20a9) read 49.86 degrees at 500 uA and 100 pF, the bench's own point and figure, with 700 uA 0.001 degrees above it. A parabola through those points puts the floor near 49.7 degrees at about 590 uA, an estimate that no run checks. The benches' figures are those of `signoff run signoff/zinlo.toml` at commit acdf4b1, whose extracted netlists are the same.
+
+## ZINLO50, the 50 mA variant
+
+ZINLO50 regulates 1.2 V at 0 to 50 mA from a 3.0 to 3.6 V rail over -40 to 85 C, with 0 to 100 pF and no external capacitor, from the same 0.8 V reference and the same mode pin, through the same three-stage AFCFC loop. lpm comes from the chip's 1.8 V logic. The variant is in schematic, with estimated wire loads (pg 200 fF, n1 30 fF), and is not drawn yet. Its rows are our own, carried over from the specification's where the figure carries over, in `signoff/zinlo50.toml`, which is not locked. The 1.2 V macro and its lock are unchanged.
+
+Every device that can see more than 1.95 V across two terminals is a g5v0d10v5 device, and the stress row checks every transistor over start-up, the load step, low-power mode and a 3.0 to 3.6 V line step. The thin devices that set matching and copies stay thin: the nfet_01v8_lvt pair, the fold sources, the stage-1 mirror, the stage-2 input device and M21, the booster replicas' sinks and the pull-down booster's output mirror. No mirror and no cascode bias crosses oxides.
+
+```
+                 vin (3.0 to 3.6 V)
+                  |
+   fold sources (thin) -- fold-node clamps (thin diodes)
+                  |
+   fold cascodes (thick, pch) ------> n1 ---> stage 2 input (thin, under a thick cascode, nch)
+   pair cascodes (thick, nch)          |        |         thick pull-up mirror --> pg --> pfet_g5v0d10v5
+   lvt pair (thin) on vref / fbi       |        +-- gmff1 (thin, under a thick cascode) ^      1000/0.5 um
+   mirror (thin) --> nm ---------------+        boosters: thin copies under thick cascodes    |
+                                       +--> M21 (thin, gmff2, n1 to vout) <-------------------+--> vout
+   bias: constant-gm core on thick units, thin nb/nc/pb legs, thick replicas for nch and pch,
+         lpm read by a thick nfet against a 0.3 uA pull-up
+```
+
+| subcircuit | file | ports | contents |
+|---|---|---|---|
+| zinlo50 | ip/zinlo50.spice | vin vss vref lpm vout | top level, joins fb to fbi |
+| zinlo50_bias | ip/zinlo50_bias.spice | vin vss lpm nb nc pb nch pch ffon | constant-gm core on g5v0d10v5 units; nb, nc and pb legs on the 1.2 V units; nch (thick nfet cascode sources 0.8 to 1.0 V above vss) and pch (thick pfet cascode sources 0.22 to 0.43 V under vin) from legs with thick replicas; lpm read by a thick nfet against a 0.3 uA pull-up, in low-power mode until the core runs |
+| zinlo50_stage1 | ip/zinlo50_stage1.spice | vin vss vref fbi n1 fb1 fb2 nm nb nc pb nch pch | the 1.2 V folded cascode with g5v0d10v5 cascodes over the lvt pair's drains, thick fold cascodes and a thin pfet diode clamp on each fold node |
+| zinlo50_stage2 | ip/zinlo50_stage2.spice | vin vss n1 nm pg vout nb nc pb nch pch ffon | thin input under a thick cascode, thick pull-up mirror, gmff1 under a thick cascode, pull-down booster with a thin output mirror under a thick cascode, pull-up booster on thick units |
+| zinlo_divider | ip/divider.spice | vout fb vss | shared with the 1.2 V macro |
+| zinlo50_core | ip/zinlo50_core.spice | vin vss vref fb fbi vout n1 pg ffon nb nc pb nch pch | the stages, the divider, Cm1a 30 x 30 um, Cm1b 42 x 42 um, Cm2 33 x 33 um, Cmp 32 x 32 um with 1.2 kOhm; 5102 um2 of MIM with the boosters' |
+| zinlo50_pass | ip/zinlo50_pass.spice | vin vss pg n1 vout ffon | pfet_g5v0d10v5 pass device 1000/0.5 um, thin M21 in two parts with a thick fast-mode switch, pg and n1 wire-load estimates |
+
+| pin | use |
+|---|---|
+| vin | supply, 3.0 to 3.6 V |
+| vss | ground |
+| vref | 0.8 V reference |
+| lpm | mode input from 1.8 V logic, high (from 1.6 V) for low-power mode, low under 0.2 V |
+| vout | regulated 1.2 V, 0 to 50 mA in fast mode, 0 to 2 mA in low-power mode |
+
+The figures come from `signoff run signoff/zinlo50.toml -v` at commit 5d5fe05 (schematic). The corners are tt (3.3 V, 27 C), ss_cold and ss_hot (3.0 V, res and cap high) and ff_cold and ff_hot (3.6 V, res and cap low), and the rows that move with the supply also run at 3.0 and 3.6 V at every corner. The whole configuration takes 4 min 20 s alone on 8 cores.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| undershoot | at most 250 mV | 317.6 mV | ss_hot, 3.0 V | unmet, pending, out of reach after three attempts (schematic) |
+| overshoot | at most 250 mV | 450.8 mV | ss_hot, 3.0 V | unmet, pending, out of reach after three attempts (schematic) |
+| pm_fast | at least 45 deg | 48.3 deg | ff_cold, 3.6 V, output break, 500 uA, 100 pF | met (schematic) |
+| pm_lp | at least 45 deg | 61.0 deg | ss_hot, 3.0 V | met (schematic) |
+| iq_fast | at most 120 uA | 117.3 uA | tt | met (schematic) |
+| iq_lp | at most 30 uA | 23.4 uA | tt, lpm at 1.8 V | met (schematic) |
+| headroom | at most 2.7 V | 2.32 V | ss_hot | met (schematic) |
+| psr | at least 40 dB | 48.7 dB | ss_cold, 3.0 V | met (schematic) |
+| static_error | at most 2 % | 0.021 % | ss_cold, 3.0 V | met (schematic) |
+| static_error_mismatch | at most 2 % | 0.93 % | tt, 3.0 V, sample 4 | met (schematic) |
+| function_tt | at most 2 % | 0.011 % | tt | met (schematic) |
+| function | at most 2 % | 0.047 % | ss_cold, 3.0 V, lpm at 1.6 V | met (schematic) |
+| startup | at most 2 % | 0.0018 % | ff_hot, 3.0 V | met (schematic) |
+| stress | at most 1.95 V on thin oxide | 1.65 V | ss_hot, M21 drain to bulk on the overshoot | met (schematic) |
+| stress_thick | at most 5.5 V on g5v0d10v5 | 3.77 V | ff_cold | met (schematic) |
+| undershoot_150 (stretch) | at most 150 mV | 317.6 mV | ss_hot, 3.0 V | missed, gates nothing |
+| noise (stretch) | at most 100 uV | 59.2 uV | ss_hot | met (schematic) |
+
+The undershoot and overshoot stay unmet. The load ramps at 0.5 mA/ns into 100 pF, so the output loses 250 mV in the first 10 ns unless the pass device has moved several milliamperes by then, which takes about 0.45 V on pg. The boosters idle at a few microamperes and follow the dip one e-fold per 45 mV, so they give under 100 uA at a 100 mV dip. `doc/attempts/` records the three attempts and the analysis, and `signoff/pending` holds both rows with their figures. The planted fault `pair_cascodes_left_out` (the stage-1 cascodes of the design review's R27 left out) is caught by the stress row, at 3.17 to 3.73 V on the thin pair. The variant's bias bench (`benches/zinlo50/bias.sp`) is listed in the configuration for `signoff sim` and holds no row, so `signoff run` does not run it.
+
+Changes to the plan's variant, each found by simulation and kept in `doc/failures.md` or `doc/attempts/`:
+- Cm2 is 33 x 33 um, not the 1.2 V core's 36 x 36 um, because it is most of the charge on pg: 24 x 24 um took 60 mV off the overshoot and left 39 degrees at the output break at 200 uA and 100 pF.
+- The pull-down booster's output mirror is thin (0.42/0.3 um) under one thick cascode onto pg, which charges its gate node within a few ns; thick copies cost 18 mV of undershoot. Every thick mirror and replica is at l=1, since at l=0.5 a thick copy with 2.5 V across it carries twice its share.
+- The pull-up booster's coupling capacitor is 2 x 2 um. Larger ones let its own loop through the pass device relax at ss_cold with no load, and the function row failed there.
+- Each fold node has a thin pfet diode to vin, which holds it within 1.5 V of vin while the bias starts.
+- M21 bleeds about 64 uA at tt, not 55 uA, and the whole variant draws 117.3 uA in fast mode.
+- The headroom deck draws its 50 mA from 30 us, after the slowest start-up (about 25 us at ss_cold, 3.0 V), because a current sink on an output that is still starting pulls it below ground.
 
 ## Configurations
 
@@ -132,6 +202,7 @@ Each configuration in `signoff/` is run whole by CI. The top cell is never liste
 | zinlo_bias.toml | analog | the bias block alone: DRC, LVS, its start-up (at most 19 us) and its unit and supply currents at tt (within 1% of those of commit 2e26e0a) | start-up 2.82 us at ss_cold, units 1.93575 and 1.94605 uA in fast mode |
 | zinlo_pass.toml | analog | the pass block alone: DRC, LVS and its drop at 20 mA with the gate at 0 V (at most 265 mV, the specification's 300 mV less the straps' 4 mV and 31 mV for the gate) | 236.9 mV at ss_cold, 159.7 mV at ff_hot |
 | zinlo_macro.toml | analog | the whole macro: DRC, LVS, the LEF against the layout, the load step's undershoot on the whole extraction with the top cell's tracks at tt, ss_hot and ff_cold, and the pins bench in OpenROAD; the buried vss pin, which the pins bench catches | 235.5 mV at ss_hot (1.6 V), 132.9 mV at ff_cold; 0 violations, 0 unconnected pins, at least 52.3 mA on each supply |
+| zinlo50.toml | models | every row of ZINLO50, the 50 mA variant, in schematic, and the stage-1 cascodes left out, which the stress row catches | above |
 | zinlo_crossings.toml | models | pm_fast and pm_lp at ss_rclow_cold, the thinnest crossing of passives against transistors, and the M21 fault, which pm_lp catches | pm_fast 50.7 deg at 1.6 V and pm_lp 53.9 deg at 1.95 V; the fault reads 22.2 deg |
 
 The limits of the bias, pass and macro rows are our own, derived from the specification's budgets in each row's about text. `doc/crossings.md` has the runs with the passives crossed against the transistors.
@@ -178,9 +249,9 @@ static_error is given at 1.6 and 1.95 V. It reads in steps of 0.0004 %, the reso
 | `make loop-dense` | the loop benches on a dense grid of loads and capacitances where their least margins sit, outside CI |
 | `bash .ci/run` | installs the Python packages and runs `make test`, as CI does. `make test` runs the six configurations side by side. On a clean clone of commit 44bc3fa with an empty HOME, on an otherwise idle machine of 8 cores, it took 20 min 41 s and ended SIGNOFF PASS for each, with 97 Python tests passed. |
 
-The project needs `signoff`, the sign-off command installed on these machines, besides ngspice, Magic, netgen, KLayout's Python module, the SKY130 kit under `$PDK_ROOT`, and OpenROAD with the flow's sky130hd platform under `$FLOW_HOME` for the pins bench. It judges what the project built. Only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Python packages come from `requirements.txt` (numpy, scipy, matplotlib, pytest). `make test` ends with the Python tests in `tests/`, which cover the model, the model bench's reading of ngspice output, the datasheet's readers of waveforms and results, the strap count and the pins bench's readers of LEF, DEF and OpenROAD's log.
+The project needs `signoff`, the sign-off command installed on these machines, besides ngspice, Magic, netgen, KLayout's Python module, the SKY130 kit under `$PDK_ROOT`, and OpenROAD with the flow's sky130hd platform under `$FLOW_HOME` for the pins bench. It judges what the project built. Only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Python packages come from `requirements.txt` (numpy, scipy, matplotlib, pytest). `make test` ends with the Python tests in `tests/`, which cover the model, the model bench's reading of ngspice output, the datasheet's readers of waveforms and results, the strap count, the pins bench's readers of LEF, DEF and OpenROAD's log, and the stress measurement (`benches/stress.py`), which reads ngspice's flattened netlist and raw file and gives the largest voltage across any two terminals of each transistor.
 
-Four planted faults check the checks, each a patch in `tests/cases/` that signoff applies to a copy. The layout fault patches the row builder in `layout/common.py` so that the gate stubs take their nets right to left, which wires the cross-quad's diagonal halves to the wrong gates, and lvs catches it in `signoff/zinlo_core.toml`. A second layout fault labels the vss pin on its buried band in `layout/pass.py`, and the pins bench catches it in `signoff/zinlo_macro.toml`. The two circuit faults are slips in the pass block, made in `layout/pass.py` and `ip/pass.spice` alike, so LVS still matches and the extraction carries them, with `make layout` as their build. One takes M21's always-on part from the fast-mode switch node, and pm_lp catches it in `signoff/zinlo_crossings.toml`, where it reruns two loop_lp runs instead of the ten of `signoff/zinlo.toml`. The other draws the pass fingers 5 um wide instead of 10 um, and dropout catches it in `signoff/zinlo.toml`. On the drawn block, before the supply lanes, it read 395.3 mV of drop at ss_cold (`signoff sim signoff/zinlo_pass.toml pass_drop` on a patched copy). It also moves the model: at tt and 20 mA the fitted pass-device gm falls from 91.1 to 56.1 mS and the model's crossing from 0.820 to 0.798 MHz (`signoff sim signoff/zinlo.toml model --corner tt` on a patched copy and on the clean tree, both at commit 855e1f0, all three blocks extracted).
+Five planted faults check the checks, each a patch in `tests/cases/` that signoff applies to a copy. The layout fault patches the row builder in `layout/common.py` so that the gate stubs take their nets right to left, which wires the cross-quad's diagonal halves to the wrong gates, and lvs catches it in `signoff/zinlo_core.toml`. A second layout fault labels the vss pin on its buried band in `layout/pass.py`, and the pins bench catches it in `signoff/zinlo_macro.toml`. The two circuit faults are slips in the pass block, made in `layout/pass.py` and `ip/pass.spice` alike, so LVS still matches and the extraction carries them, with `make layout` as their build. One takes M21's always-on part from the fast-mode switch node, and pm_lp catches it in `signoff/zinlo_crossings.toml`, where it reruns two loop_lp runs instead of the ten of `signoff/zinlo.toml`. The other draws the pass fingers 5 um wide instead of 10 um, and dropout catches it in `signoff/zinlo.toml`. The fifth, in ZINLO50's schematic, leaves out the stage-1 pair's thick cascodes, and the stress row catches it in `signoff/zinlo50.toml`. On the drawn block, before the supply lanes, it read 395.3 mV of drop at ss_cold (`signoff sim signoff/zinlo_pass.toml pass_drop` on a patched copy). It also moves the model: at tt and 20 mA the fitted pass-device gm falls from 91.1 to 56.1 mS and the model's crossing from 0.820 to 0.798 MHz (`signoff sim signoff/zinlo.toml model --corner tt` on a patched copy and on the clean tree, both at commit 855e1f0, all three blocks extracted).
 
 ## Changes to the plan
 
@@ -209,6 +280,6 @@ The plan's blocks and budgets are kept, with these changes, each found by simula
 - `doc/design_review.rst`: the findings of the design reviews with the bench and figure that cover each.
 - `doc/failures.md`: design failures met on the way, with cause and fix.
 - `doc/crossings.md`: the runs at the crossings of passives against transistors.
-- `doc/attempts/`: recorded attempts at the margin aims. No row of the specification is unmet.
+- `doc/attempts/`: recorded attempts at the margin aims, and the three attempts at ZINLO50's undershoot and overshoot. No row of the specification is unmet.
 - `doc/supply_lanes.png`: the pass block's corner of the macro, with the supply pins outlined.
 - `doc/pass_layout.md` and `doc/bias_layout.md`: the floorplans of the pass and bias blocks, the pass block's strap count and the bias block's figures before and after its resistors were rewritten.
