@@ -84,12 +84,12 @@ The figures come from `signoff run signoff/zinlo_macro.toml` in the clean-clone 
 
 ## Results
 
-The figures come from `signoff run signoff/zinlo.toml` in the clean-clone CI run of commit 8b49546, with all three blocks extracted (capacitance only). An earlier clean-clone run of commit acdf4b1, before the loop and load-step decks took KLU, gave the same figures to the last printed digit. The clean-clone CI run of commit 44bc3fa, with the supply lanes drawn in the pass block, gave the same figures again. The corners are those of the lock: tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, res and cap high), ff_cold and ff_hot (1.95 V, res and cap low). The rows that move with the supply also run at 1.6 and 1.95 V at every corner. The aim column holds the 5% margin that we aim at on the whole macro, which gates nothing. `doc/attempts/` records the changes that reached it.
+The figures come from `signoff run signoff/zinlo.toml` in the clean-clone CI run of commit 8b49546, with all three blocks extracted (capacitance only). An earlier clean-clone run of commit acdf4b1, before the loop and load-step decks took KLU, gave the same figures to the last printed digit. The clean-clone CI run of commit 44bc3fa, with the supply lanes drawn in the pass block, gave the same figures again. The clean-clone CI run of commit 09bd6a6, after the benches became shared with ZINLO50, gave the same figures but for the load step, whose finer steps only around the edges read the undershoot at 234.5 mV (was 234.8) and the overshoot at 211.9 mV (was 212.0). The corners are those of the lock: tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, res and cap high), ff_cold and ff_hot (1.95 V, res and cap low). The rows that move with the supply also run at 1.6 and 1.95 V at every corner. The aim column holds the 5% margin that we aim at on the whole macro, which gates nothing. `doc/attempts/` records the changes that reached it.
 
 | row | limit | aim | worst | where | status |
 |---|---|---|---|---|---|
-| undershoot | at most 250 mV | 237.5 mV | 234.8 mV | ss_hot, 1.6 V | met (extracted) |
-| overshoot | at most 250 mV | 237.5 mV | 212.0 mV | ss_hot, 1.6 V | met (extracted) |
+| undershoot | at most 250 mV | 237.5 mV | 234.5 mV | ss_hot, 1.6 V | met (extracted) |
+| overshoot | at most 250 mV | 237.5 mV | 211.9 mV | ss_hot, 1.6 V | met (extracted) |
 | pm_fast | at least 45 deg | 47.3 deg | 49.9 deg | ff_hot, 1.95 V, output break, 500 uA, 100 pF | met (extracted) |
 | pm_lp | at least 45 deg | 47.3 deg | 50.4 deg | ss_cold, 1.95 V, output break, 2 mA, 2 pF | met (extracted) |
 | iq_fast | at most 120 uA | 114 uA | 112.9 uA | tt | met (extracted) |
@@ -102,7 +102,7 @@ The figures come from `signoff run signoff/zinlo.toml` in the clean-clone CI run
 | function | at most 2 % | | 0.013 % | ss_hot, 1.6 V | met (extracted) |
 | startup | at most 2 % | | 0.003 % | ff_hot, 1.6 V | met (extracted) |
 | model_ugf | at most 20 % | | 0.11 % | ff_cold | met (model against the extracted blocks) |
-| undershoot_150 (stretch) | at most 150 mV | | 234.8 mV | ss_hot, 1.6 V | missed, gates nothing |
+| undershoot_150 (stretch) | at most 150 mV | | 234.5 mV | ss_hot, 1.6 V | missed, gates nothing |
 | noise (stretch) | at most 100 uV | | 59.3 uV | ss_hot | met (extracted) |
 
 The specification judges iq, dropout, psr and static error on the schematic. They run here on the extracted blocks, and the extraction holds capacitance only, so their DC figures equal the schematic's.
@@ -159,7 +159,7 @@ Every device that can see more than 1.95 V across two terminals is a g5v0d10v5 d
 | lpm | mode input from 1.8 V logic, high (from 1.6 V) for low-power mode, low under 0.2 V |
 | vout | regulated 1.2 V, 0 to 50 mA in fast mode, 0 to 2 mA in low-power mode |
 
-The figures come from `signoff run signoff/zinlo50.toml -v` at commit 5d5fe05 (schematic). The corners are tt (3.3 V, 27 C), ss_cold and ss_hot (3.0 V, res and cap high) and ff_cold and ff_hot (3.6 V, res and cap low), and the rows that move with the supply also run at 3.0 and 3.6 V at every corner. The whole configuration takes 4 min 20 s alone on 8 cores.
+The figures come from `signoff run signoff/zinlo50.toml -v` at commit 5d5fe05 (schematic), and the clean-clone CI run of commit 09bd6a6 gave the same figures. The corners are tt (3.3 V, 27 C), ss_cold and ss_hot (3.0 V, res and cap high) and ff_cold and ff_hot (3.6 V, res and cap low), and the rows that move with the supply also run at 3.0 and 3.6 V at every corner. The whole configuration takes 4 min 20 s alone on 8 cores.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -247,7 +247,7 @@ static_error is given at 1.6 and 1.95 V. It reads in steps of 0.0004 %, the reso
 | `make crossings` | the benches at the crossings of passives against transistors, outside CI |
 | `make datasheet` | runs the plot decks, writes the plots and the table of electrical characteristics for `doc/datasheet.md` from the last `signoff run signoff/zinlo.toml`, outside CI |
 | `make loop-dense` | the loop benches on a dense grid of loads and capacitances where their least margins sit, outside CI |
-| `bash .ci/run` | installs the Python packages and runs `make test`, as CI does. `make test` runs the six configurations side by side. On a clean clone of commit 44bc3fa with an empty HOME, on an otherwise idle machine of 8 cores, it took 20 min 41 s and ended SIGNOFF PASS for each, with 97 Python tests passed. |
+| `bash .ci/run` | installs the Python packages and runs `make test`, as CI does. `make test` runs the seven configurations side by side. On a clean clone of commit 09bd6a6 with an empty HOME, on an otherwise idle machine of 8 cores, it took 21 min 29 s, with ZINLO50's configuration in it, and ended SIGNOFF PASS for each configuration of the 1.2 V macro and SIGNOFF OPEN for `signoff/zinlo50.toml` (its undershoot and overshoot, both in `signoff/pending`), with 126 Python tests passed. |
 
 The project needs `signoff`, the sign-off command installed on these machines, besides ngspice, Magic, netgen, KLayout's Python module, the SKY130 kit under `$PDK_ROOT`, and OpenROAD with the flow's sky130hd platform under `$FLOW_HOME` for the pins bench. It judges what the project built. Only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Python packages come from `requirements.txt` (numpy, scipy, matplotlib, pytest). `make test` ends with the Python tests in `tests/`, which cover the model, the model bench's reading of ngspice output, the datasheet's readers of waveforms and results, the strap count, the pins bench's readers of LEF, DEF and OpenROAD's log, and the stress measurement (`benches/stress.py`), which reads ngspice's flattened netlist and raw file and gives the largest voltage across any two terminals of each transistor.
 
