@@ -123,14 +123,14 @@ repeat $#loads
       set currentplot = $currentplots[$&ib]
 
       * voltage injection
-      let share = admittance*{$voltageplot}.output/denominator
-      let forwardloaded = {$voltageplot}.forward + share*{$probeplot}.forward_{$breakname}
-      let backwardloaded = {$voltageplot}.backward + share*{$probeplot}.backward_{$breakname}
+      let loadshare = admittance*{$voltageplot}.output/denominator
+      let forwardloaded = {$voltageplot}.forward + loadshare*{$probeplot}.forward_{$breakname}
+      let backwardloaded = {$voltageplot}.backward + loadshare*{$probeplot}.backward_{$breakname}
       let fromvoltage = -backwardloaded/forwardloaded
 
       * current injection
-      let share = admittance*{$currentplot}.output/denominator
-      let returnedloaded = {$currentplot}.returned + share*{$probeplot}.returned_{$breakname}
+      let loadshare = admittance*{$currentplot}.output/denominator
+      let returnedloaded = {$currentplot}.returned + loadshare*{$probeplot}.returned_{$breakname}
       let currentgain = returnedloaded/(1 - returnedloaded)
 
       * true loop gain (Tian)
