@@ -41,10 +41,11 @@ xstart_pulldown startup ncore vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 as=0.
 
 * NB LEG
 xnb_copy nb pcore vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xnb_copylp nb pcore nb_switched vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=7 mult=7
-* Wide, because every millivolt dropped here takes about 3% off the seven
-* copies.
-xnb_switchlp nb_switched lowpower_slow vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xnb_copylp nb_switched pcore vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=7 mult=7
+* The switches sit at the copies' drains. At their sources every switch edge
+* kicked pcore through the copies' gate capacitance, and after low-power mode
+* the core took about 1.5 us to settle, which moved the output 10 mV.
+xnb_switchlp nb lowpower_slow nb_switched vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * thin cascode unit over a thin sink unit, as in the stages
 xnb_cascode nb nc nb_tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -59,8 +60,8 @@ xnb_clamp2 nb_clamp nb_clamp nb_tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.
 * diode's own Vds, so the copies do not gain 5% from 2 V of Vds.
 xpb_copycascode pb nch pb_copies vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xpb_copy pb_copies ncore vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xpb_copylp pb_copies ncore pb_switched vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=7 mult=7
-xpb_switchlp pb_switched fastmode_slow vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpb_copylp pb_switched ncore vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=7 mult=7
+xpb_switchlp pb_copies fastmode_slow pb_switched vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * thick cascode unit on pch under a thin source unit, as in the stages
 xpb_cascode pb pch pb_tail vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58

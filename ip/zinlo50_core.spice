@@ -14,6 +14,9 @@ xcm1b n1 vout sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 xcm2 fb2 pg sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 
 * PASS MILLER CAPACITOR
-xcmp pgz vout sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* 40 x 40 um, because the pass gate's detectors join the local loop that Cmp
+* closes around the pass device, which crosses near 20 MHz at the output
+* break with 100 pF. 32 x 32 um left 39 degrees there at ff_cold.
+xcmp pgz vout sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xrzp pg pgz vss sky130_fd_pr__res_high_po w=1.41 l=3
 .ends zinlo50_core

@@ -123,3 +123,15 @@ The layout fault patched the row builder in layout/core.py. Once that code moved
 - Channel charge lifted a cascoded node. In the pull-down booster's replica the low-power sink units sat between gbs and their switch; when the switch closed, the units' channels drew their charge from gbs, a node of a few fF under a thick cascode, and lifted it to 2.7 V across a thin device. Fix: the switch at the units' drains, in both boosters' replicas. The stress row found it.
 - The fold nodes fell with the bias. At start-up the pair can sink more than the fold sources give, and fb1 fell 3.3 V below vin across a thin fold source. Fix: a thin pfet diode from vin to each fold node, which holds it within about 1.5 V and leaks nanoamperes at rest. The stress row found it.
 - Slew boosters latched. A pair of threshold boosters (doc/attempts, the second ZINLO50 load-step attempt) idled above their thresholds at ff_hot, 3.6 V, and fought each other with 3 mA each. They were taken out.
+
+## ZINLO50's pass-gate drive
+
+- A common gate has no memory of level. The first dip detector replaced Cb, and with its source on a capacitor it returned to its bias within a few tens of ns, so vout sagged through the rest of the 100 ns ramp to 370.7 mV of undershoot. Fix: the detector drives a sense device of its own beside Cb's, which holds vout's level for about a microsecond.
+- A slope detector missed the overshoot. On the falling edge vout climbs at about 4 mV/ns through the whole ramp, and a pfet common gate on a 1 pF coupling gave a few microamperes. Fix: the rise amplifier, a common source on vout's level.
+- The pull-up held pg at vin in low-power mode. Held on its replica there, it pulled harder than the low-power pull-downs, and the output never started in low-power mode at ss_cold. A switch in its source cost about 50 mV of overshoot. Fix: a transmission gate between the pull-up and pg, open outside fast mode.
+- The rise amplifier read the start-up ramp as an overshoot and pulled pg up, vout fell back to 0.66 V, and the pull-down booster's mirror node reached 2.37 V on thin devices at ss_cold. Fix: the arming node, which holds the amplifier on its replica and the gate open until about a microsecond after fast mode begins.
+- The inner node of a chain of three l=10 thick nfets reached 5.4 V to bulk at ff_cold about 0.3 us into the supply ramp, which is the charge-model effect of the 1.2 V booster chains. Fix: one long device for each of the drive's ties. At l=20 the dip sense device's tie put enough channel charge on its gate to cost 5 mV of undershoot, so it is l=12.
+- A thin pfet source in a replica saw 2.0 to 3.5 V at start-up, while pch was still high and its cascode off. The low-power units of the rise replica floated their drains to vss. Fix: a thin pfet diode from vin across each such source, as on the fold nodes, and no low-power units in the rise replica.
+- The detectors cost phase margin. With the pull-up idling at 2.2 uA, the output break read 32.9 degrees at ff_cold, 3.6 V, 1 mA and 100 pF. Both detectors join the local loop of the pass device and Cmp, which crosses near 20 MHz. Fix: the pull-up's idle at about 0.4 uA on a replica of its own and Cmp at 40 x 40 um, 49.5 degrees. Cutting the pull-up's idle raised iq_fast to 126.0 uA, because less pull-up on pg leaves more stage-2 current for M21 to copy. Fix: the pull-down sense device at four 4 um units and M21 at 16 always-on units, 111.1 uA.
+- The bias block kicked its own core as low-power mode ended. The nb and pb legs' switches sat at the sources of their seven low-power copies, and each edge coupled the copies' gate capacitance into pcore and ncore, which took about 1.5 us to settle. The output moved 7.5 mV in the wake run's settling window at ss_cold with the first cut and 15 to 20 mV with the drive, which the load-step deck reads as unsettled. Fix: the switches at the copies' drains, 2.9 mV with the first cut's stage 2 and under 6 mV with the drive.
+- The static-error bench reads each level 1 us after it is applied, and at ss_cold some mismatch samples start the bias as late as 24 us, so the first window read the end of start-up. The specification's mismatch row runs at tt, where every sample settles, and the figure is not a relaxation. This was seen in scratch runs at ss_cold, with the first cut (5 of 30 samples) and with the drive (9 to 16 of 30); nothing was changed.
